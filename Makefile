@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CORNER ?= typ
+TEMP ?=
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup tables sim test layout model datasheet twotone
+
+setup: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
+tables: setup
+	$(PYTHON) tools/tables.py
+
+sim: setup
+	$(PYTHON) tools/sim.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+layout model datasheet twotone:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1

@@ -1,0 +1,26 @@
+* bolsplit idle state after a supply ramp: power, collector-emitter voltages, branch currents
+.include ../circuit/lna_core.spice
+.include ../circuit/bolsplit.spice
+.include package.spice
+
+vsup supply 0 pwl 0 0 1u {vdd}
+.option savecurrents
+vemf emf 0 dc 0
+xsrc emf src rfsource
+xpkg src rfin emitter supply vcc gnd package
+xdut rfin emitter outp outn vcc gnd bolsplit
+xload outp outn gnd mixer_load
+
+.control
+set num_threads=1
+set width=1000
+tran 10n 30u 0 100n
+meas tran isupply avg i(vsup) from=29u to=30u
+meas tran vsupply avg v(supply) from=29u to=30u
+let power_mw = -isupply*vsupply*1e3
+print power_mw
+listing expand > listing.txt
+
+write dc.raw
+.endc
+.end

@@ -1,0 +1,19 @@
+* bolsplit noise figure over the band, 290 k source
+.include ../circuit/lna_core.spice
+.include ../circuit/bolsplit.spice
+.include package.spice
+
+vsup supply 0 dc {vdd}
+vemf emf 0 dc 0 ac 1
+xsrc emf src rfsource
+xpkg src rfin emitter supply vcc gnd package
+xdut rfin emitter outp outn vcc gnd bolsplit
+xload outp outn gnd mixer_load
+.include source290.inc
+
+.control
+set num_threads=1
+noise v(outp,outn) vemf lin 3 2.40g 2.48g
+.endc
+.include noise_measure.inc
+.end

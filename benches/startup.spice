@@ -1,0 +1,21 @@
+* bolsplit start-up on a linear supply ramp of tramp, without the package inductors
+.include ../circuit/lna_core.spice
+.include ../circuit/bolsplit.spice
+
+.param tramp=10u
+vsup vcc 0 pwl 0 0 {tramp} {vdd}
+rin rfin 0 50
+rem emitter 0 0.4
+xdut rfin emitter outp outn vcc 0 bolsplit
+cop outp 0 150f
+con outn 0 150f
+
+.control
+set num_threads=1
+let tstop = @vsup[pwl][2] + 60u
+let tmax = tstop/2000
+tran 1n $&tstop 0 $&tmax
+let icc = -i(vsup)
+wrdata startup.txt icc
+.endc
+.end

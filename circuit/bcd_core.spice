@@ -1,0 +1,165 @@
+.subckt bcd_core rfin emitter colp coln vbias vcasc vcc gnd
+
+* input snubber, damps the emitter pad resonance near 18 ghz
+xrsn rfin sn gnd rppd w=4u l=0.5u
+xcsn sn gnd cap_cmim w=8.1u l=8.1u
+
+* input dc block, in the input resonance
+xcin rfin b1 cap_cmim w=81.6u l=81.6u
+* base feed, 160k over 32 units
+xrb1 vbias b1 gnd rppd w=0.5u l=9.46u
+* q1 effective ft sets the real part l1*wt, returned to the foot
+xc1 b1 emitter cap_cmim w=27u l=27u
+
+* q1, 32 units at 125 ua, 64 ohm each (re1 of 2 ohm)
+xq1_01 c1 b1 e1_01 gnd npn13G2 Nx=1
+xre1_01 e1_01 emitter gnd rppd w=4u l=0.72u
+xq1_02 c1 b1 e1_02 gnd npn13G2 Nx=1
+xre1_02 e1_02 emitter gnd rppd w=4u l=0.72u
+xq1_03 c1 b1 e1_03 gnd npn13G2 Nx=1
+xre1_03 e1_03 emitter gnd rppd w=4u l=0.72u
+xq1_04 c1 b1 e1_04 gnd npn13G2 Nx=1
+xre1_04 e1_04 emitter gnd rppd w=4u l=0.72u
+xq1_05 c1 b1 e1_05 gnd npn13G2 Nx=1
+xre1_05 e1_05 emitter gnd rppd w=4u l=0.72u
+xq1_06 c1 b1 e1_06 gnd npn13G2 Nx=1
+xre1_06 e1_06 emitter gnd rppd w=4u l=0.72u
+xq1_07 c1 b1 e1_07 gnd npn13G2 Nx=1
+xre1_07 e1_07 emitter gnd rppd w=4u l=0.72u
+xq1_08 c1 b1 e1_08 gnd npn13G2 Nx=1
+xre1_08 e1_08 emitter gnd rppd w=4u l=0.72u
+xq1_09 c1 b1 e1_09 gnd npn13G2 Nx=1
+xre1_09 e1_09 emitter gnd rppd w=4u l=0.72u
+xq1_10 c1 b1 e1_10 gnd npn13G2 Nx=1
+xre1_10 e1_10 emitter gnd rppd w=4u l=0.72u
+xq1_11 c1 b1 e1_11 gnd npn13G2 Nx=1
+xre1_11 e1_11 emitter gnd rppd w=4u l=0.72u
+xq1_12 c1 b1 e1_12 gnd npn13G2 Nx=1
+xre1_12 e1_12 emitter gnd rppd w=4u l=0.72u
+xq1_13 c1 b1 e1_13 gnd npn13G2 Nx=1
+xre1_13 e1_13 emitter gnd rppd w=4u l=0.72u
+xq1_14 c1 b1 e1_14 gnd npn13G2 Nx=1
+xre1_14 e1_14 emitter gnd rppd w=4u l=0.72u
+xq1_15 c1 b1 e1_15 gnd npn13G2 Nx=1
+xre1_15 e1_15 emitter gnd rppd w=4u l=0.72u
+xq1_16 c1 b1 e1_16 gnd npn13G2 Nx=1
+xre1_16 e1_16 emitter gnd rppd w=4u l=0.72u
+xq1_17 c1 b1 e1_17 gnd npn13G2 Nx=1
+xre1_17 e1_17 emitter gnd rppd w=4u l=0.72u
+xq1_18 c1 b1 e1_18 gnd npn13G2 Nx=1
+xre1_18 e1_18 emitter gnd rppd w=4u l=0.72u
+xq1_19 c1 b1 e1_19 gnd npn13G2 Nx=1
+xre1_19 e1_19 emitter gnd rppd w=4u l=0.72u
+xq1_20 c1 b1 e1_20 gnd npn13G2 Nx=1
+xre1_20 e1_20 emitter gnd rppd w=4u l=0.72u
+xq1_21 c1 b1 e1_21 gnd npn13G2 Nx=1
+xre1_21 e1_21 emitter gnd rppd w=4u l=0.72u
+xq1_22 c1 b1 e1_22 gnd npn13G2 Nx=1
+xre1_22 e1_22 emitter gnd rppd w=4u l=0.72u
+xq1_23 c1 b1 e1_23 gnd npn13G2 Nx=1
+xre1_23 e1_23 emitter gnd rppd w=4u l=0.72u
+xq1_24 c1 b1 e1_24 gnd npn13G2 Nx=1
+xre1_24 e1_24 emitter gnd rppd w=4u l=0.72u
+xq1_25 c1 b1 e1_25 gnd npn13G2 Nx=1
+xre1_25 e1_25 emitter gnd rppd w=4u l=0.72u
+xq1_26 c1 b1 e1_26 gnd npn13G2 Nx=1
+xre1_26 e1_26 emitter gnd rppd w=4u l=0.72u
+xq1_27 c1 b1 e1_27 gnd npn13G2 Nx=1
+xre1_27 e1_27 emitter gnd rppd w=4u l=0.72u
+xq1_28 c1 b1 e1_28 gnd npn13G2 Nx=1
+xre1_28 e1_28 emitter gnd rppd w=4u l=0.72u
+xq1_29 c1 b1 e1_29 gnd npn13G2 Nx=1
+xre1_29 e1_29 emitter gnd rppd w=4u l=0.72u
+xq1_30 c1 b1 e1_30 gnd npn13G2 Nx=1
+xre1_30 e1_30 emitter gnd rppd w=4u l=0.72u
+xq1_31 c1 b1 e1_31 gnd npn13G2 Nx=1
+xre1_31 e1_31 emitter gnd rppd w=4u l=0.72u
+xq1_32 c1 b1 e1_32 gnd npn13G2 Nx=1
+xre1_32 e1_32 emitter gnd rppd w=4u l=0.72u
+
+* q2, nx 10 at 4 ma, mim-set current gain
+xq2 colp b e2 gnd npn13G2 Nx=10
+xre2 e2 c1 gnd rppd w=8u l=0.65u
+xc2 b c1 cap_cmim w=10.9u l=10.9u
+* balance, cancels the residual cb feedback
+xcbal colp b cap_cmim w=3.6u l=3.6u
+
+* node b, fed only through r_b
+xrb vcasc b gnd rppd w=0.5u l=19.19u
+
+* q3, 26 units at q1 density, 3.25 ma
+xq3_01 e4 b3 e3_01 gnd npn13G2 Nx=1
+xre3_01 e3_01 gnd gnd rppd w=4u l=0.72u
+xq3_02 e4 b3 e3_02 gnd npn13G2 Nx=1
+xre3_02 e3_02 gnd gnd rppd w=4u l=0.72u
+xq3_03 e4 b3 e3_03 gnd npn13G2 Nx=1
+xre3_03 e3_03 gnd gnd rppd w=4u l=0.72u
+xq3_04 e4 b3 e3_04 gnd npn13G2 Nx=1
+xre3_04 e3_04 gnd gnd rppd w=4u l=0.72u
+xq3_05 e4 b3 e3_05 gnd npn13G2 Nx=1
+xre3_05 e3_05 gnd gnd rppd w=4u l=0.72u
+xq3_06 e4 b3 e3_06 gnd npn13G2 Nx=1
+xre3_06 e3_06 gnd gnd rppd w=4u l=0.72u
+xq3_07 e4 b3 e3_07 gnd npn13G2 Nx=1
+xre3_07 e3_07 gnd gnd rppd w=4u l=0.72u
+xq3_08 e4 b3 e3_08 gnd npn13G2 Nx=1
+xre3_08 e3_08 gnd gnd rppd w=4u l=0.72u
+xq3_09 e4 b3 e3_09 gnd npn13G2 Nx=1
+xre3_09 e3_09 gnd gnd rppd w=4u l=0.72u
+xq3_10 e4 b3 e3_10 gnd npn13G2 Nx=1
+xre3_10 e3_10 gnd gnd rppd w=4u l=0.72u
+xq3_11 e4 b3 e3_11 gnd npn13G2 Nx=1
+xre3_11 e3_11 gnd gnd rppd w=4u l=0.72u
+xq3_12 e4 b3 e3_12 gnd npn13G2 Nx=1
+xre3_12 e3_12 gnd gnd rppd w=4u l=0.72u
+xq3_13 e4 b3 e3_13 gnd npn13G2 Nx=1
+xre3_13 e3_13 gnd gnd rppd w=4u l=0.72u
+xq3_14 e4 b3 e3_14 gnd npn13G2 Nx=1
+xre3_14 e3_14 gnd gnd rppd w=4u l=0.72u
+xq3_15 e4 b3 e3_15 gnd npn13G2 Nx=1
+xre3_15 e3_15 gnd gnd rppd w=4u l=0.72u
+xq3_16 e4 b3 e3_16 gnd npn13G2 Nx=1
+xre3_16 e3_16 gnd gnd rppd w=4u l=0.72u
+xq3_17 e4 b3 e3_17 gnd npn13G2 Nx=1
+xre3_17 e3_17 gnd gnd rppd w=4u l=0.72u
+xq3_18 e4 b3 e3_18 gnd npn13G2 Nx=1
+xre3_18 e3_18 gnd gnd rppd w=4u l=0.72u
+xq3_19 e4 b3 e3_19 gnd npn13G2 Nx=1
+xre3_19 e3_19 gnd gnd rppd w=4u l=0.72u
+xq3_20 e4 b3 e3_20 gnd npn13G2 Nx=1
+xre3_20 e3_20 gnd gnd rppd w=4u l=0.72u
+xq3_21 e4 b3 e3_21 gnd npn13G2 Nx=1
+xre3_21 e3_21 gnd gnd rppd w=4u l=0.72u
+xq3_22 e4 b3 e3_22 gnd npn13G2 Nx=1
+xre3_22 e3_22 gnd gnd rppd w=4u l=0.72u
+xq3_23 e4 b3 e3_23 gnd npn13G2 Nx=1
+xre3_23 e3_23 gnd gnd rppd w=4u l=0.72u
+xq3_24 e4 b3 e3_24 gnd npn13G2 Nx=1
+xre3_24 e3_24 gnd gnd rppd w=4u l=0.72u
+xq3_25 e4 b3 e3_25 gnd npn13G2 Nx=1
+xre3_25 e3_25 gnd gnd rppd w=4u l=0.72u
+xq3_26 e4 b3 e3_26 gnd npn13G2 Nx=1
+xre3_26 e3_26 gnd gnd rppd w=4u l=0.72u
+xrb3 vbias b3 gnd rppd w=0.5u l=11.7u
+
+* c0 on e4
+xc0 e4 gnd cap_cmim w=81.6u l=81.6u
+
+* q4, as q2, c4 smaller for the larger re4 and the stray on b
+xq4 coln b e4r gnd npn13G2 Nx=10
+xre4 e4r e4 gnd rppd w=8u l=0.65u
+xc4 b e4 cap_cmim w=9.5u l=9.5u
+
+* loads and common drop
+xrlp vl colp gnd rppd w=4u l=0.963u
+xrln vl coln gnd rppd w=4u l=0.963u
+xrcm vcc vl gnd rppd w=8u l=0.931u
+xcvl vl gnd cap_cmim w=45u l=45u
+
+* wire loads
+xcpb b gnd cparasitic c=10f
+xcpe4 e4 gnd cparasitic c=20f
+xcpp colp gnd cparasitic c=15f
+xcpn coln gnd cparasitic c=15f
+xcpin b1 gnd cparasitic c=20f
+.ends bcd_core

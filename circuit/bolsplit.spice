@@ -1,0 +1,8 @@
+.subckt bolsplit rfin emitter outp outn vcc gnd
+xcore rfin emitter colp coln vbias vcc gnd lna_core
+xbias vbias vtail vcc gnd ptat_bias
+xbuf colp coln outp outn vtail vcc gnd ef_buffer
+
+* supply decoupling
+xcdec vcc gnd cap_cmim w=80u l=80u
+.ends bolsplit
