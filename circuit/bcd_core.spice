@@ -82,7 +82,7 @@ xq2 colp b e2 gnd npn13G2 Nx=10
 xre2 e2 c1 gnd rppd w=8u l=0.65u
 xc2 b c1 cap_cmim w=10.9u l=10.9u
 * balance, cancels the residual cb feedback
-xcbal colp b cap_cmim w=3.6u l=3.6u
+xcbal colp b cap_cmim w=3.0u l=3.0u
 
 * node b, fed only through r_b
 xrb vcasc b gnd rppd w=0.5u l=19.19u

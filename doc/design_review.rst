@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of bolsplit was reviewed before design work by reviewers who had no part in it, in two rounds, and later by a second reading of the plan and the specification. Each finding below gives the case that failed, its severity, the fix that the design carries and the test or run that covers it. "Not yet run" marks a test that belongs to a part that is not built yet. The pending list (``signoff/pending``) holds the same items until they run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Q2 and Q4 made slow by area, Q1 and Q3 built of few instances: the 10 % area sigma of each npn13G2 gives 0.7 to 3 dB of imbalance in the worst of 30 samples.
+     - serious
+     - The current gains of Q2 and Q4 are set by matched MIMs returned to the foot of matched emitter resistors, so transistor area drops out. Q1 and Q3 are 32 and 26 repeated unit instances at equal current density.
+     - ``signoff run``, rows imbalance_mismatch and phase_mismatch (30 fixed-seed samples of the ac bench).
+   * - 2
+     - Large Q2 and Q4 put about 450 fF of collector-base capacitance on node B, against 380 fF of Q4's base charge. About 1 dB of imbalance is left after Cbal.
+     - serious
+     - Q2 and Q4 are single Nx=10 devices. Node B carries no capacitor, and its stray capacitance is absorbed in C4. Cbal trims what is left.
+     - ac bench, imbalance and phase at both band edges and the centre, every corner.
+   * - 3
+     - A degenerated buffer tail on a bare VBE line carries a fifth of its current, and a plain base feed moves IC1 by 0.6 to 1.4 times over the current gain range.
+     - serious
+     - Two base lines (vbias, vtail), each driven by a follower, with base resistors scaled inversely to the current and a replica on each line that carries the same drop. R_B is tracked by a scaled copy in the cascode mirror.
+     - dc bench at every corner, figures ic_q1_ma, ic_q3_ma and ic_tail_ma.
+   * - 4
+     - A noiseless port source reads F - 1 as the noise figure, a signed imbalance passes a 1 dB limit at -1.5 dB, and a phase taken as a difference of phases wraps.
+     - serious
+     - Plain sources with a 50-ohm resistor held at 290 K in ac, noise and tran, ports only in sparam. Imbalance is printed as a magnitude, phase as 180 + ph(-vp/vn).
+     - Known-answer decks in ``tests/cases`` run by ``tests/test_measure_decks.py``: a 6 dB pad reads 6.0 dB at 27 C and 85 C, 1.5 dB of imbalance either way reads 1.5, pairs at 175 and 185 degrees read 175 and 185.
+   * - 5
+     - With Q1 at an effective transit frequency of 15 to 30 GHz the input cannot resonate within the bondwires that a package gives, and S11 reaches -4.4 dB.
+     - serious
+     - Q1's effective transit frequency is set by its MIM C1, returned to the foot of RE1, with the DC block counted in the resonance. The transistor's own charge and its collector-base (Miller) capacitance add about 1.4 pF of input capacitance, so C1 is 1.1 pF rather than the plan's 1.9 pF, and L0 is 2.3 nH.
+     - ac bench, s11_db at every corner, with L0 and L1 stated in the README.
+   * - 6
+     - With the kit's VBE slope a PTAT drop over-compensates, and VCE of Q2 reaches 1.52 V at 2.75 V and -40 C.
+     - serious
+     - The cascode base sits at two VBE above ground, held by the mirror's shunt regulator, so Q1 keeps about one VBE and Q2 and Q4 take the supply range.
+     - dc bench, row vce at 2.75 V at every corner. The slow_hot corner (2.25 V, 85 C) gives the lower end of each window.
+   * - 7
+     - On the 1 ms ramp the cell settles before the ramp ends, and a settling time taken from the end of the ramp goes negative.
+     - serious
+     - settle_us is the last exit from the band of 2 % around the current 50 us after the ramp, less the end of the ramp, and zero when the current never leaves it.
+     - ``tests/test_startup.py``: settles during the ramp reads 0, starts 25 us late reads 25, stuck reads under 2 mA, a truncated waveform fails.
+   * - 8
+     - C0 placed on node B only steals Q2's base current, and Q4's base impedance stays near 10 kohm.
+     - serious
+     - C0 (10 pF) shunts node E4 to ground. Node B carries no capacitor.
+     - ac bench, imbalance and phase at every corner.
+   * - 9
+     - The conversion at node B holds VBE2 + VBE4 constant, a third-order term that the IIP3 budget did not carry.
+     - serious
+     - The conversion is a term of the IIP3 budget. Emitter resistors with the MIMs at their foot.
+     - One transistor two-tone at slow (-40 C) and typical, recorded in ``doc/notes/two_tone_first_run.md``. The model's iip3 row is not yet run.
+   * - 10
+     - Q2's collector noise reaches the negative output at unity gain through node B, about 0.26 of F - 1 at slow_hot.
+     - minor
+     - RE on Q2 and Q4 suppresses the collector noise of both.
+     - noise bench at every corner.
+   * - 11
+     - C0 of 10 pF adds 5.6 to 7 degrees of phase through the steal when the current gain is set across base and emitter.
+     - minor
+     - With the MIMs at the foot of RE, C0's reactance reaches the outputs only through the stray on node B.
+     - ac bench, phase_deg at every corner.
+   * - 12
+     - At the 16 MHz difference tone only R_B holds node B, so Q1's second-order current flows in Q2 alone and the emitter resistors do not linearise the conversion.
+     - serious
+     - The conversion is budgeted at its two-tone value.
+     - The transistor two-tone at slow (-40 C) of finding 9.
+   * - 13
+     - Q1's own term at -40 C and the two-tone conversion bring the total IIP3 to -12.2 to -12.8 dBm, and the stated remedy takes typical power to 30 to 32 mW.
+     - serious
+     - A design point that closes IIP3 and power together (L1 of 0.75 nH, RE1 of 2 ohm, about 4 mA in Q1, 3.3 mA in Q3, 1 mA a side in the buffer).
+     - The transistor two-tone at slow (-40 C), and row power (dc bench, typical, 2.5 V).
+   * - 14
+     - A model fitted on single tones sees the second-order products at DC, where the DC block is open, and reads the conversion 3.4 dB optimistic.
+     - serious
+     - The model is to carry an explicit second-order path with terminations from small-signal benches at 16 MHz and 4.88 GHz.
+     - Not yet run: the model, ``make model`` and ``make twotone``.
+   * - 15
+     - The thermal noise of the base and emitter resistance of Q2 and Q4 acts like RE and was left out of the noise budget.
+     - minor
+     - Q2 and Q4 at Nx=10, the term carried in the budget.
+     - noise bench at every corner.
+   * - 16
+     - A small common-mode oscillation at 6 GHz is rejected by the one-bin DFT of the tran bench, and no other bench can show it.
+     - serious
+     - The tone measurement takes the peak-to-peak swing of outp, outn and vcc against gnd late in the quiet interval and prints no gain when any exceeds 1 mV.
+     - Row quiet (tran.quiet_pp_mv) of the project's configuration at every corner, and ``tests/test_tone.py`` with a 6 GHz ripple on each pin.
+   * - 17
+     - Mismatch of the bias current lowers the collector drop, and a current 15 % low puts Q2 above 1.5 V at 2.75 V and -40 C. Mismatch runs judged only balance.
+     - serious
+     - The PTAT pair and the line replicas are built of several unit instances, to keep the sigma of the absolute current under 3 %.
+     - Rows vce_mismatch (dc bench at 2.75 V over 30 samples) and bias_mismatch (sigma over mean of ic_q1_ma) of the project's configuration.
+   * - 18
+     - The outputs taken against package ground include the drop of Q1's signal current on the ground bonds, and read about 4 degrees high.
+     - serious
+     - vp and vn are the voltages from outp and outn to the IP's gnd pin, and the mixer load returns to that pin.
+     - ``benches/ac_measure.inc``, and the known-answer decks whose ground pin moves.
