@@ -3,8 +3,10 @@
 .include ../circuit/bolsplit.spice
 .include package.spice
 
-vsup supply 0 pwl 0 0 1u {vdd}
+vsup supply 0 pwl 0 0 5u {vdd}
 .option savecurrents
+* gear rides through the self-heating stalls of the hbt model on a fast ramp
+.option method=gear
 vemf emf 0 dc 0
 xsrc emf src rfsource
 xpkg src rfin emitter supply vcc gnd package

@@ -3,6 +3,8 @@
 .include ../circuit/bolsplit.spice
 
 .param tramp=10u
+* gear rides through the self-heating stalls of the hbt model on a fast ramp
+.option method=gear
 vsup vcc 0 pwl 0 0 {tramp} {vdd}
 rin rfin 0 50
 rem emitter 0 0.4

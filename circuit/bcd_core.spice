@@ -4,11 +4,12 @@
 xrsn rfin sn gnd rppd w=4u l=0.5u
 xcsn sn gnd cap_cmim w=8.1u l=8.1u
 
-* input dc block, in the input resonance
+* input dc block, 10 pf, in the input resonance
 xcin rfin b1 cap_cmim w=81.6u l=81.6u
-* base feed, 160k over 32 units
+* base feed, 160k unit over 32
 xrb1 vbias b1 gnd rppd w=0.5u l=9.46u
-* q1 effective ft sets the real part l1*wt, returned to the foot
+* c1 sets q1's effective ft, so re(zin) = wt*l1 = 50 ohm
+* returned to the foot of re1
 xc1 b1 emitter cap_cmim w=27u l=27u
 
 * q1, 32 units at 125 ua, 64 ohm each (re1 of 2 ohm)
@@ -77,14 +78,16 @@ xre1_31 e1_31 emitter gnd rppd w=4u l=0.72u
 xq1_32 c1 b1 e1_32 gnd npn13G2 Nx=1
 xre1_32 e1_32 emitter gnd rppd w=4u l=0.72u
 
-* q2, nx 10 at 4 ma, mim-set current gain
+* q2, nx 10 at 4 ma
 xq2 colp b e2 gnd npn13G2 Nx=10
+* re of 30 ohm dilutes current mismatch, quiets q2
 xre2 e2 c1 gnd rppd w=8u l=0.65u
+* 180 ff, current gain of 10 at 2.44 ghz
 xc2 b c1 cap_cmim w=10.9u l=10.9u
-* balance, cancels the residual cb feedback
+* cbal, 14 ff, trimmed for balance at typical
 xcbal colp b cap_cmim w=3.0u l=3.0u
 
-* node b, fed only through r_b
+* node b fed only through r_b, 10k
 xrb vcasc b gnd rppd w=0.5u l=19.19u
 
 * q3, 26 units at q1 density, 3.25 ma
@@ -142,17 +145,19 @@ xq3_26 e4 b3 e3_26 gnd npn13G2 Nx=1
 xre3_26 e3_26 gnd gnd rppd w=4u l=0.72u
 xrb3 vbias b3 gnd rppd w=0.5u l=11.7u
 
-* c0 on e4
+* c0, 10 pf on e4, lowers q4's base impedance
 xc0 e4 gnd cap_cmim w=81.6u l=81.6u
 
-* q4, as q2, c4 smaller for the larger re4 and the stray on b
+* q4 as q2
 xq4 coln b e4r gnd npn13G2 Nx=10
 xre4 e4r e4 gnd rppd w=8u l=0.65u
+* 137 ff, smaller than c2 for q4's larger re and the stray on b
 xc4 b e4 cap_cmim w=9.5u l=9.5u
 
-* loads and common drop
+* 80 ohm loads, about 21 db with the buffer
 xrlp vl colp gnd rppd w=4u l=0.963u
 xrln vl coln gnd rppd w=4u l=0.963u
+* 39 ohm common drop, 0.6 v ptat with the loads
 xrcm vcc vl gnd rppd w=8u l=0.931u
 xcvl vl gnd cap_cmim w=45u l=45u
 
