@@ -3,7 +3,7 @@
 .include ../circuit/bolsplit.spice
 .include package.spice
 
-vsup supply 0 pwl 0 0 5u {vdd}
+vsup supply 0 pwl 0 0 10u {vdd}
 .option savecurrents
 * gear rides through the self-heating stalls of the hbt model on a fast ramp
 .option method=gear
@@ -16,9 +16,9 @@ xload outp outn gnd mixer_load
 .control
 set num_threads=1
 set width=1000
-tran 10n 30u 0 100n
-meas tran isupply avg i(vsup) from=29u to=30u
-meas tran vsupply avg v(supply) from=29u to=30u
+tran 10n 40u 0 10n
+meas tran isupply avg i(vsup) from=39u to=40u
+meas tran vsupply avg v(supply) from=39u to=40u
 let power_mw = -isupply*vsupply*1e3
 print power_mw
 listing expand > listing.txt

@@ -15,7 +15,7 @@ con outn 0 150f
 .control
 set num_threads=1
 let tstop = @vsup[pwl][2] + 60u
-let tmax = tstop/2000
+let tmax = tstop/20000
 tran 1n $&tstop 0 $&tmax
 let icc = -i(vsup)
 wrdata startup.txt icc

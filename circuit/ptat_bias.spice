@@ -1,0 +1,201 @@
+.subckt ptat_bias vbias vtail vcc gnd
+
+* replica line
+* the replica base resistor scales 160k by the 305 uA of collector current on rep,
+* so rep sits one core-unit base drop below vbias at any current gain
+xrba vbias rep gnd rppd w=2u l=514.34u
+
+* side a, 32 core units at 1/16 density
+* 10.24k per unit is 16 x 64 ohm plus the offset that adds vt*ln(16) back
+xqa1 ka rep ea1 gnd npn13G2 Nx=1
+xrea1 ea1 gnd gnd rppd w=1u l=39.58u
+xqa2 ka rep ea2 gnd npn13G2 Nx=1
+xrea2 ea2 gnd gnd rppd w=1u l=39.58u
+xqa3 ka rep ea3 gnd npn13G2 Nx=1
+xrea3 ea3 gnd gnd rppd w=1u l=39.58u
+xqa4 ka rep ea4 gnd npn13G2 Nx=1
+xrea4 ea4 gnd gnd rppd w=1u l=39.58u
+xqa5 ka rep ea5 gnd npn13G2 Nx=1
+xrea5 ea5 gnd gnd rppd w=1u l=39.58u
+xqa6 ka rep ea6 gnd npn13G2 Nx=1
+xrea6 ea6 gnd gnd rppd w=1u l=39.58u
+xqa7 ka rep ea7 gnd npn13G2 Nx=1
+xrea7 ea7 gnd gnd rppd w=1u l=39.58u
+xqa8 ka rep ea8 gnd npn13G2 Nx=1
+xrea8 ea8 gnd gnd rppd w=1u l=39.58u
+xqa9 ka rep ea9 gnd npn13G2 Nx=1
+xrea9 ea9 gnd gnd rppd w=1u l=39.58u
+xqa10 ka rep ea10 gnd npn13G2 Nx=1
+xrea10 ea10 gnd gnd rppd w=1u l=39.58u
+xqa11 ka rep ea11 gnd npn13G2 Nx=1
+xrea11 ea11 gnd gnd rppd w=1u l=39.58u
+xqa12 ka rep ea12 gnd npn13G2 Nx=1
+xrea12 ea12 gnd gnd rppd w=1u l=39.58u
+xqa13 ka rep ea13 gnd npn13G2 Nx=1
+xrea13 ea13 gnd gnd rppd w=1u l=39.58u
+xqa14 ka rep ea14 gnd npn13G2 Nx=1
+xrea14 ea14 gnd gnd rppd w=1u l=39.58u
+xqa15 ka rep ea15 gnd npn13G2 Nx=1
+xrea15 ea15 gnd gnd rppd w=1u l=39.58u
+xqa16 ka rep ea16 gnd npn13G2 Nx=1
+xrea16 ea16 gnd gnd rppd w=1u l=39.58u
+xqa17 ka rep ea17 gnd npn13G2 Nx=1
+xrea17 ea17 gnd gnd rppd w=1u l=39.58u
+xqa18 ka rep ea18 gnd npn13G2 Nx=1
+xrea18 ea18 gnd gnd rppd w=1u l=39.58u
+xqa19 ka rep ea19 gnd npn13G2 Nx=1
+xrea19 ea19 gnd gnd rppd w=1u l=39.58u
+xqa20 ka rep ea20 gnd npn13G2 Nx=1
+xrea20 ea20 gnd gnd rppd w=1u l=39.58u
+xqa21 ka rep ea21 gnd npn13G2 Nx=1
+xrea21 ea21 gnd gnd rppd w=1u l=39.58u
+xqa22 ka rep ea22 gnd npn13G2 Nx=1
+xrea22 ea22 gnd gnd rppd w=1u l=39.58u
+xqa23 ka rep ea23 gnd npn13G2 Nx=1
+xrea23 ea23 gnd gnd rppd w=1u l=39.58u
+xqa24 ka rep ea24 gnd npn13G2 Nx=1
+xrea24 ea24 gnd gnd rppd w=1u l=39.58u
+xqa25 ka rep ea25 gnd npn13G2 Nx=1
+xrea25 ea25 gnd gnd rppd w=1u l=39.58u
+xqa26 ka rep ea26 gnd npn13G2 Nx=1
+xrea26 ea26 gnd gnd rppd w=1u l=39.58u
+xqa27 ka rep ea27 gnd npn13G2 Nx=1
+xrea27 ea27 gnd gnd rppd w=1u l=39.58u
+xqa28 ka rep ea28 gnd npn13G2 Nx=1
+xrea28 ea28 gnd gnd rppd w=1u l=39.58u
+xqa29 ka rep ea29 gnd npn13G2 Nx=1
+xrea29 ea29 gnd gnd rppd w=1u l=39.58u
+xqa30 ka rep ea30 gnd npn13G2 Nx=1
+xrea30 ea30 gnd gnd rppd w=1u l=39.58u
+xqa31 ka rep ea31 gnd npn13G2 Nx=1
+xrea31 ea31 gnd gnd rppd w=1u l=39.58u
+xqa32 ka rep ea32 gnd npn13G2 Nx=1
+xrea32 ea32 gnd gnd rppd w=1u l=39.58u
+
+* side b, 32 units at 1/1024 density
+* bases on rep with no resistor, emitters share one wide resistor
+xqb1 kb rep eb gnd npn13G2 Nx=1
+xqb2 kb rep eb gnd npn13G2 Nx=1
+xqb3 kb rep eb gnd npn13G2 Nx=1
+xqb4 kb rep eb gnd npn13G2 Nx=1
+xqb5 kb rep eb gnd npn13G2 Nx=1
+xqb6 kb rep eb gnd npn13G2 Nx=1
+xqb7 kb rep eb gnd npn13G2 Nx=1
+xqb8 kb rep eb gnd npn13G2 Nx=1
+xqb9 kb rep eb gnd npn13G2 Nx=1
+xqb10 kb rep eb gnd npn13G2 Nx=1
+xqb11 kb rep eb gnd npn13G2 Nx=1
+xqb12 kb rep eb gnd npn13G2 Nx=1
+xqb13 kb rep eb gnd npn13G2 Nx=1
+xqb14 kb rep eb gnd npn13G2 Nx=1
+xqb15 kb rep eb gnd npn13G2 Nx=1
+xqb16 kb rep eb gnd npn13G2 Nx=1
+xqb17 kb rep eb gnd npn13G2 Nx=1
+xqb18 kb rep eb gnd npn13G2 Nx=1
+xqb19 kb rep eb gnd npn13G2 Nx=1
+xqb20 kb rep eb gnd npn13G2 Nx=1
+xqb21 kb rep eb gnd npn13G2 Nx=1
+xqb22 kb rep eb gnd npn13G2 Nx=1
+xqb23 kb rep eb gnd npn13G2 Nx=1
+xqb24 kb rep eb gnd npn13G2 Nx=1
+xqb25 kb rep eb gnd npn13G2 Nx=1
+xqb26 kb rep eb gnd npn13G2 Nx=1
+xqb27 kb rep eb gnd npn13G2 Nx=1
+xqb28 kb rep eb gnd npn13G2 Nx=1
+xqb29 kb rep eb gnd npn13G2 Nx=1
+xqb30 kb rep eb gnd npn13G2 Nx=1
+xqb31 kb rep eb gnd npn13G2 Nx=1
+xqb32 kb rep eb gnd npn13G2 Nx=1
+xrxb eb gnd gnd rppd w=4u l=748.12u
+
+* cascodes and loads
+* 64:1 loads, about 0.97 v drop at 27 c
+xqka ca vk ka gnd npn13G2 Nx=1
+xqkb cb vk kb gnd npn13G2 Nx=1
+xrla vcc ca gnd rppd w=10u l=149.14u
+xrlb vcc cb gnd rppd w=1u l=968.91u
+* matches the source resistance seen by both comparator inputs
+xrcomp ca ia gnd rppd w=0.5u l=482.19u
+* cascode bases about 0.2 v below fb
+xrk fb vk gnd rppd w=0.5u l=295.11u
+xrg vk gnd gnd rppd w=0.5u l=2559.72u
+
+* comparator
+xq3_1 n3 ia e1 gnd npn13G2 Nx=1
+xq4_1 n1 cb e1 gnd npn13G2 Nx=1
+xq3_2 n3 ia e1 gnd npn13G2 Nx=1
+xq4_2 n1 cb e1 gnd npn13G2 Nx=1
+xq3_3 n3 ia e1 gnd npn13G2 Nx=1
+xq4_3 n1 cb e1 gnd npn13G2 Nx=1
+xq3_4 n3 ia e1 gnd npn13G2 Nx=1
+xq4_4 n1 cb e1 gnd npn13G2 Nx=1
+xq3_5 n3 ia e1 gnd npn13G2 Nx=1
+xq4_5 n1 cb e1 gnd npn13G2 Nx=1
+xq3_6 n3 ia e1 gnd npn13G2 Nx=1
+xq4_6 n1 cb e1 gnd npn13G2 Nx=1
+xq3_7 n3 ia e1 gnd npn13G2 Nx=1
+xq4_7 n1 cb e1 gnd npn13G2 Nx=1
+xq3_8 n3 ia e1 gnd npn13G2 Nx=1
+xq4_8 n1 cb e1 gnd npn13G2 Nx=1
+xrc3 vcc n3 gnd rppd w=0.5u l=490.06u
+xrc4 vcc n1 gnd rppd w=0.5u l=490.06u
+xqt1 e1 rep et1 gnd npn13G2 Nx=1
+xret1 et1 gnd gnd rppd w=1u l=39.58u
+
+* shunt stage on fb
+* q5r compares against a half-tail replica of the balanced comparator output
+xq5 fb n3 e2 gnd npn13G2 Nx=1
+xq5r c5 nr e2 gnd npn13G2 Nx=1
+xrcr vcc nr gnd rppd w=0.5u l=490.06u
+xqrd nr nr rd gnd npn13G2 Nx=1
+xqr rd rep er gnd npn13G2 Nx=1
+xrer er gnd gnd rppd w=1u l=97.42u
+xq5d vcc vcc c5 gnd npn13G2 Nx=1
+xr2 e2 gnd gnd rppd w=0.5u l=98.19u
+xrp vcc fb gnd rppd w=0.5u l=186.80u
+* miller capacitor with nulling resistor
+xrz fb fz gnd rppd w=1u l=1.67u
+xcm fz n3 cap_cmim w=115.47u l=115.47u
+
+* vbias follower
+xqdf vcc vcc cf gnd npn13G2 Nx=1
+xqf cf fb vbias gnd npn13G2 Nx=1
+xqsf1 vbias rep esf1 gnd npn13G2 Nx=1
+xresf1 esf1 gnd gnd rppd w=1u l=39.58u
+xqsf2 vbias rep esf2 gnd npn13G2 Nx=1
+xresf2 esf2 gnd gnd rppd w=1u l=39.58u
+xqsf3 vbias rep esf3 gnd npn13G2 Nx=1
+xresf3 esf3 gnd gnd rppd w=1u l=39.58u
+xqsf4 vbias rep esf4 gnd npn13G2 Nx=1
+xresf4 esf4 gnd gnd rppd w=1u l=39.58u
+xcb vbias gnd cap_cmim w=44.72u l=44.72u
+
+* vtail follower
+* eight units at about 1/32 of the density of xqf add vt*ln(32), near 92 mv at 27 c.
+* the 4:1 sink ratio follows the 62:16 ratio of base-current loads, so beta drops out
+xqdt vcc vcc ct gnd npn13G2 Nx=1
+xqtt1 ct fb vtail gnd npn13G2 Nx=1
+xqtt2 ct fb vtail gnd npn13G2 Nx=1
+xqtt3 ct fb vtail gnd npn13G2 Nx=1
+xqtt4 ct fb vtail gnd npn13G2 Nx=1
+xqtt5 ct fb vtail gnd npn13G2 Nx=1
+xqtt6 ct fb vtail gnd npn13G2 Nx=1
+xqtt7 ct fb vtail gnd npn13G2 Nx=1
+xqtt8 ct fb vtail gnd npn13G2 Nx=1
+xqvt1 vtail rep evt1 gnd npn13G2 Nx=1
+xrevt1 evt1 gnd gnd rppd w=1u l=39.58u
+xct vtail gnd cap_cmim w=36.51u l=36.51u
+
+* start-up
+* the stack runs at 0.35 uA a unit, so xqst leaks below a nanoampere once vbias is up
+xrd vcc s gnd rppd w=0.5u l=1230.49u
+xqs1 s s s1 gnd npn13G2 Nx=1
+xqs2 s s s1 gnd npn13G2 Nx=1
+xqs3 s s s1 gnd npn13G2 Nx=1
+xqs4 s s s1 gnd npn13G2 Nx=1
+xqs5 s1 s1 gnd gnd npn13G2 Nx=1
+xqs6 s1 s1 gnd gnd npn13G2 Nx=1
+xqs7 s1 s1 gnd gnd npn13G2 Nx=1
+xqs8 s1 s1 gnd gnd npn13G2 Nx=1
+xqst n3 s vbias gnd npn13G2 Nx=1
+.ends ptat_bias
