@@ -95,7 +95,7 @@ The plan of bolsplit was reviewed before design work by reviewers who had no par
    * - 17
      - Mismatch of the bias current lowers the collector drop, and a current 15 % low puts Q2 above 1.5 V at 2.75 V and -40 C. Mismatch runs judged only balance.
      - serious
-     - The PTAT pair and the line replicas are built of several unit instances, to keep the sigma of the absolute current under 3 %.
+     - The PTAT pair and the vbias replica are 32 unit instances each, the replica at a sixteenth of the core's density with a PTAT offset resistor that restores VT·ln(16). The full run gave a sigma of 2.6 % of the Q1 current over 30 samples.
      - Rows vce_mismatch (dc bench at 2.75 V over 30 samples) and bias_mismatch (sigma over mean of ic_q1_ma) of the project's configuration.
    * - 18
      - The outputs taken against package ground include the drop of Q1's signal current on the ground bonds, and read about 4 degrees high.

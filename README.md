@@ -20,7 +20,28 @@ bolsplit is a 2.44 GHz low-noise amplifier for a WLAN receiver on IHP SG13G2. It
 
 ## Results at the typical corner
 
-RESULTS_TABLE
+Figures from the schematic with estimated wire loads, in the package and into the mixer load described under Ports. Every figure comes from one run of `signoff run signoff/bolsplit.toml` (benches named in the last column), on the netlists as they are committed. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V) and fast_cold (-40 C, 2.75 V).
+
+| Figure | Typical | Worst corner | Limit | Bench |
+|---|---|---|---|---|
+| Differential gain (dB) | 20.8 | 20.2 (slow_hot) | at least 14 | ac |
+| Noise figure, 290 K source (dB) | 2.40 | 3.33 (slow_hot) | at most 4.0 (3.0 at typical, stretch) | noise |
+| S11 (dB) | -15.6 | -12.7 (slow) | at most -8 | ac |
+| Amplitude imbalance (dB) | 0.03 | 0.13 (slow_hot) | at most 1.0 | ac |
+| Amplitude imbalance, 30 mismatch samples (dB) | 0.47 worst | | at most 1.0 | ac |
+| Phase difference (deg) | 177.7 | 176.7 (fast_cold) | 180 plus or minus 10 | ac |
+| Phase difference, 30 mismatch samples (deg) | 176.9 worst | | 180 plus or minus 10 | ac |
+| Supply power at 2.5 V (mW) | 25.1 | | at most 30 | dc |
+| Highest VCE of any npn13G2 at 2.75 V (V) | 1.26 | 1.37 (fast_cold) | at most 1.5 | dc |
+| Q1, Q3 and buffer tail currents (mA) | 3.89, 3.22, 1.00 | | | dc |
+| Lowest Rollett K, 0.1 to 20 GHz | 1500 | 1030 (fast) | at least 1 | sparam |
+| Gain of a -40 dBm tone in a transient (dB) | 20.9 | 20.3 (slow_hot) | at least 14 | tran |
+| Bias loop phase margin (deg) | 88 | 59 (fast_cold) | at least 45 | loop |
+| Start-up settling after the ramp (us) | 1.8 | 4.6 (slow_hot, 100 ns ramp) | at most 20 | startup |
+| Supply rejection at 2.44 GHz (dB) | 24.8 | 23.8 (slow_hot) | at least 20 (stretch) | psrr |
+| IIP3 (dBm) | TWOTONE_TYP | TWOTONE_SLOW | at least -12, from the model | two-tone run by hand, see below |
+
+The start-up bench stops in two of its fifteen runs (the 1 ms ramp at slow_hot and fast), which the pending list records. IIP3 is judged on the behavioural model, which is not built yet. The figures in the last row come from one transistor two-tone of the whole amplifier (`signoff sim tools/twotone.toml twotone --corner CORNER --samples 0`, 2.432 and 2.448 GHz at -30 dBm a tone), recorded in `doc/notes/two-tone-first-run.md`.
 
 ## Use
 
