@@ -56,7 +56,7 @@ The plan of bolsplit was reviewed before design work by reviewers who had no par
      - The conversion at node B holds VBE2 + VBE4 constant, a third-order term that the IIP3 budget did not carry.
      - serious
      - The conversion is a term of the IIP3 budget. Emitter resistors with the MIMs at their foot.
-     - One transistor two-tone at slow (-40 C) and typical, recorded in ``doc/notes/two_tone_first_run.md``. The model's iip3 row is not yet run.
+     - One transistor two-tone at slow (-40 C) and typical, recorded in ``doc/notes/two-tone-first-run.md`` (-6.5 dBm at slow, -4.0 dBm at typical). The model's iip3 row is not yet run.
    * - 10
      - Q2's collector noise reaches the negative output at unity gain through node B, about 0.26 of F - 1 at slow_hot.
      - minor

@@ -39,7 +39,7 @@ Figures from the schematic with estimated wire loads, in the package and into th
 | Bias loop phase margin (deg) | 88 | 59 (fast_cold) | at least 45 | loop |
 | Start-up settling after the ramp (us) | 1.8 | 4.6 (slow_hot, 100 ns ramp) | at most 20 | startup |
 | Supply rejection at 2.44 GHz (dB) | 24.8 | 23.8 (slow_hot) | at least 20 (stretch) | psrr |
-| IIP3 (dBm) | TWOTONE_TYP | TWOTONE_SLOW | at least -12, from the model | two-tone run by hand, see below |
+| IIP3 (dBm) | -4.0 | -6.5 (slow, the only other corner run) | at least -12, from the model | two-tone run by hand, see below |
 
 The start-up bench stops in two of its fifteen runs (the 1 ms ramp at slow_hot and fast), which the pending list records. IIP3 is judged on the behavioural model, which is not built yet. The figures in the last row come from one transistor two-tone of the whole amplifier (`signoff sim tools/twotone.toml twotone --corner CORNER --samples 0`, 2.432 and 2.448 GHz at -30 dBm a tone), recorded in `doc/notes/two-tone-first-run.md`.
 
