@@ -203,8 +203,12 @@ def main():
     if freq != freq2:
         fail("the two runs have different frequencies")
 
+    print(f"pm_deg = {phase_margin(freq, va1, vb1, i2):.2f}")
+
+
+def phase_margin(freq, va1, vb1, i2):
     # tian: tv is the return ratio of the voltage run and ti that of the current run,
-    # with vtian from fb (driver side) to the follower base and itian into fb
+    # with vtian from the driver side to the receiving base and itian into the driver side
     gain = []
     for a, b, i in zip(va1, vb1, i2):
         tv = -a / b
@@ -231,6 +235,8 @@ def main():
             margins.append(180.0 + math.degrees(cross))
     if not margins:
         fail("no unity-gain crossover")
-    print(f"pm_deg = {min(margins):.2f}")
+    return min(margins)
 
-main()
+
+if __name__ == "__main__":
+    main()

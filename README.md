@@ -37,6 +37,7 @@ Figures from the schematic with estimated wire loads, in the package and into th
 | Lowest Rollett K, 0.1 to 20 GHz | 1500 | 1030 (fast) | at least 1 | sparam |
 | Gain of a -40 dBm tone in a transient (dB) | 20.9 | 20.3 (slow_hot) | at least 14 | tran |
 | Bias loop phase margin (deg) | 88 | 59 (fast_cold) | at least 45 | loop |
+| Cascode mirror loop phase margin (deg) | 76 | 71 (fast_cold) | at least 45 (project row) | mirror_loop |
 | Start-up settling after the ramp (us) | 1.8 | 4.6 (slow_hot, 100 ns ramp) | at most 20 | startup |
 | Supply rejection at 2.44 GHz (dB) | 24.8 | 23.8 (slow_hot) | at least 20 (stretch) | psrr |
 | IIP3 (dBm) | -4.0 | -6.5 (slow, the only other corner run) | at least -12, from the model | two-tone run by hand, see below |
