@@ -11,6 +11,6 @@ and the same with `--corner typ`, from the project's root, on the circuit of the
 | typ (27 C, 2.5 V) | 10.04 | -19.08, -19.14 | -71.05, -71.62 | -4.0 | -3.8 |
 | slow (-40 C, 2.25 V) | 6.95 | -19.56, -19.62 | -66.53, -67.03 | -6.5 | -6.3 |
 
-SLOPE_CHECK
+A second run at the slow corner with -36 dBm a tone (the tone amplitudes of the deck set to 10.024 mV and `--pin -36` in `tools/twotone.toml`, not committed) gave tones of -25.48 and -25.54 dBV and products of -85.18 and -85.65 dBV. The products fell by 18.7 dB for 6 dB less input, close to the third-order slope, and the IIP3 read -6.1 dBm, so the -30 dBm run is not compressed.
 
 The plan put the whole amplifier at about -9 dBm at -40 C, from -6.8 dBm for Q1 alone, -3.5 dBm for the conversion and 0 dBm for the followers. The run reads 2.5 dB better than that, and 5.5 dB above the limit of -12 dBm. It reads above -11 dBm, so the terms were not separated here. The iip3 row itself is judged on the model, which is not built yet, and `make twotone` is still to come.
