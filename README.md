@@ -20,7 +20,7 @@ bolsplit is a 2.44 GHz low-noise amplifier for a WLAN receiver on IHP SG13G2. It
 
 ## Results at the typical corner
 
-Figures from the schematic with estimated wire loads, in the package and into the mixer load described under Ports. Every figure comes from one run of `signoff run signoff/bolsplit.toml` (benches named in the last column), on the netlists as they are committed. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V) and fast_cold (-40 C, 2.75 V).
+Figures from the schematic with estimated wire loads, in the package and into the mixer load described under Ports. Every figure but IIP3 comes from one run of `signoff run signoff/bolsplit.toml` (benches named in the last column), on the netlists as they are committed. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V) and fast_cold (-40 C, 2.75 V).
 
 | Figure | Typical | Worst corner | Limit | Bench |
 |---|---|---|---|---|
