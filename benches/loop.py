@@ -25,31 +25,42 @@ def joined_lines(text):
     return lines
 
 
-def split_loop(text):
-    # the follower that drives vbias takes its base from the break net
-    lines = joined_lines(text)
+def split_loop(text, cell=CELL, net=BREAK_NET, emitter="vbias"):
+    # the transistor whose base is the break net and whose emitter is on the given net
+    # is fed from the probe side instead, so the probe sits in series with its base
     inside = False
     hits = 0
     out = []
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         low = [w.lower() for w in words]
-        if low[:2] == [".subckt", CELL]:
+        if low[:2] == [".subckt", cell]:
             inside = True
         elif low[:1] == [".ends"]:
             if inside:
-                out.append(f"vtian {BREAK_NET}_tian {BREAK_NET} dc 0 ac {{tian_v}}")
-                out.append(f"itian 0 {BREAK_NET} dc 0 ac {{tian_i}}")
+                out.append(f"vtian {net}_tian {net} dc 0 ac {{tian_v}}")
+                out.append(f"itian 0 {net} dc 0 ac {{tian_i}}")
             inside = False
         elif inside and len(low) > 5 and low[0].startswith("x") and "npn13g2" in low:
-            if low[2] == BREAK_NET and low[3] == "vbias":
-                words[2] = f"{BREAK_NET}_tian"
+            if low[2] == net and low[3] == emitter:
+                words[2] = f"{net}_tian"
                 line = " ".join(words)
                 hits += 1
         out.append(line)
     if hits != 1:
-        fail(f"expected one follower from {BREAK_NET} to vbias in {CELL}, found {hits}")
+        fail(f"expected one transistor from {net} to {emitter} in {cell}, found {hits}")
     return "\n".join(out) + "\n"
+
+
+def probe_lines(net, out):
+    # both sides of the probe and its current, for the two runs of tian's method
+    return [f"let va_re = real(v(x1.{net}))",
+            f"let va_im = imag(v(x1.{net}))",
+            f"let vb_re = real(v(x1.{net}_tian))",
+            f"let vb_im = imag(v(x1.{net}_tian))",
+            "let i_re = real(i(v.x1.vtian))",
+            "let i_im = imag(i(v.x1.vtian))",
+            f"wrdata {out} va_re va_im vb_re vb_im i_re i_im"]
 
 
 def rppd(name, a, b, ohms, width):
@@ -91,13 +102,7 @@ def deck(header, netlist, vdd, tian_v, tian_i, out, options, nodeset, settled):
         "  quit 1",
         "end",
         FREQS,
-        f"let va_re = real(v(x1.{BREAK_NET}))",
-        f"let va_im = imag(v(x1.{BREAK_NET}))",
-        f"let vb_re = real(v(x1.{BREAK_NET}_tian))",
-        f"let vb_im = imag(v(x1.{BREAK_NET}_tian))",
-        "let i_re = real(i(v.x1.vtian))",
-        "let i_im = imag(i(v.x1.vtian))",
-        f"wrdata {out} va_re va_im vb_re vb_im i_re i_im",
+        *probe_lines(BREAK_NET, out),
         "quit 0",
         ".endc",
         ".end",

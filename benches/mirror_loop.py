@@ -1,37 +1,11 @@
 import os
 import subprocess
 
-from loop import fail, joined_lines, phase_margin, read, spiceinit
+from loop import fail, phase_margin, probe_lines, read, spiceinit, split_loop
 
 CELL = "cascode_mirror"
 BREAK_NET = "c1r"
 FREQS = "ac dec 40 10 10g"
-
-
-def split_loop(text):
-    # the shunt regulator takes its base from the replica's q1 collector
-    inside = False
-    hits = 0
-    out = []
-    for line in joined_lines(text):
-        words = line.split()
-        low = [word.lower() for word in words]
-        if low[:2] == [".subckt", CELL]:
-            inside = True
-        elif low[:1] == [".ends"]:
-            if inside:
-                out.append(f"vtian {BREAK_NET}_tian {BREAK_NET} dc 0 ac {{tian_v}}")
-                out.append(f"itian 0 {BREAK_NET} dc 0 ac {{tian_i}}")
-            inside = False
-        elif inside and len(low) > 5 and low[0].startswith("x") and "npn13g2" in low:
-            if low[2] == BREAK_NET and low[3] == "gnd":
-                words[2] = f"{BREAK_NET}_tian"
-                line = " ".join(words)
-                hits += 1
-        out.append(line)
-    if hits != 1:
-        fail(f"expected one transistor with its base on {BREAK_NET} and its emitter on gnd in {CELL}, found {hits}")
-    return "\n".join(out) + "\n"
 
 
 def deck(header, netlist, vdd, tian_v, tian_i, out):
@@ -55,13 +29,7 @@ def deck(header, netlist, vdd, tian_v, tian_i, out):
         "set num_threads=1",
         "op",
         FREQS,
-        f"let va_re = real(v(x1.{BREAK_NET}))",
-        f"let va_im = imag(v(x1.{BREAK_NET}))",
-        f"let vb_re = real(v(x1.{BREAK_NET}_tian))",
-        f"let vb_im = imag(v(x1.{BREAK_NET}_tian))",
-        "let i_re = real(i(v.x1.vtian))",
-        "let i_im = imag(i(v.x1.vtian))",
-        f"wrdata {out} va_re va_im vb_re vb_im i_re i_im",
+        *probe_lines(BREAK_NET, out),
         "quit 0",
         ".endc",
         ".end",
@@ -76,7 +44,8 @@ def main():
     with open(os.environ["SIGNOFF_NETLIST"]) as f:
         text = f.read()
     with open(netlist, "w") as f:
-        f.write(split_loop(text))
+        # the shunt regulator takes its base from the replica's q1 collector
+        f.write(split_loop(text, CELL, BREAK_NET, "gnd"))
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(spiceinit(folder))
 
