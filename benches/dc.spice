@@ -5,7 +5,7 @@
 
 vsup supply 0 pwl 0 0 10u {vdd}
 .option savecurrents
-* gear rides through the self-heating stalls of the hbt model on a fast ramp
+* gear, the 10 us ramp and 10 ns steps ride through the self-heating stalls of the hbt model
 .option method=gear
 vemf emf 0 dc 0
 xsrc emf src rfsource

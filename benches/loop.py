@@ -182,32 +182,43 @@ def main():
         runs = {}
         for name, tv, ti in (("voltage", 1, 0), ("current", 0, 1)):
             out = os.path.join(folder, f"loop_{name}.txt")
-            if os.path.exists(out):
-                os.remove(out)
-            path = os.path.join(folder, f"loop_{name}.sp")
-            with open(path, "w") as f:
-                f.write(deck(header, netlist, vdd, tv, ti, out, options, nodeset, settled))
-            run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-            log = run.stdout + run.stderr
-            with open(os.path.join(folder, f"loop_{name}.log"), "w") as f:
-                f.write(log)
-            if "operating point could not" in log or "loop_not_started" in log:
+            result = probe_run(folder, f"loop_{name}", deck(header, netlist, vdd, tv, ti, out, options, nodeset, settled),
+                               out, ("operating point could not", "loop_not_started"))
+            if result is None:
                 break
-            if run.returncode != 0 or not os.path.exists(out):
-                fail(f"{name} run failed, see loop_{name}.log")
-            if re.search(r"^\s*error", log, re.I | re.M):
-                fail(f"{name} run reported an error, see loop_{name}.log")
-            runs[name] = read(out)
+            runs[name] = result
         if len(runs) == 2:
             break
     if len(runs) != 2:
         fail("no started operating point, see loop_voltage.log")
+    print_margin(runs)
 
+
+def probe_run(folder, stem, text, out, retry_on=()):
+    # one ac run of tian's method; None when the log asks for another start
+    if os.path.exists(out):
+        os.remove(out)
+    path = os.path.join(folder, f"{stem}.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    with open(os.path.join(folder, f"{stem}.log"), "w") as f:
+        f.write(log)
+    if any(marker in log for marker in retry_on):
+        return None
+    if run.returncode != 0 or not os.path.exists(out):
+        fail(f"{stem} run failed, see {stem}.log")
+    if re.search(r"^\s*error", log, re.I | re.M):
+        fail(f"{stem} run reported an error, see {stem}.log")
+    return read(out)
+
+
+def print_margin(runs):
     freq, (va1, vb1, _) = runs["voltage"]
     freq2, (_, _, i2) = runs["current"]
     if freq != freq2:
         fail("the two runs have different frequencies")
-
     print(f"pm_deg = {phase_margin(freq, va1, vb1, i2):.2f}")
 
 

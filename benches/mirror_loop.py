@@ -1,11 +1,9 @@
 import os
-import subprocess
 
-from loop import fail, phase_margin, probe_lines, read, spiceinit, split_loop
+from loop import FREQS, print_margin, probe_lines, probe_run, spiceinit, split_loop
 
 CELL = "cascode_mirror"
 BREAK_NET = "c1r"
-FREQS = "ac dec 40 10 10g"
 
 
 def deck(header, netlist, vdd, tian_v, tian_i, out):
@@ -52,23 +50,8 @@ def main():
     runs = {}
     for name, tian_v, tian_i in (("voltage", 1, 0), ("current", 0, 1)):
         out = os.path.join(folder, f"mirror_{name}.txt")
-        if os.path.exists(out):
-            os.remove(out)
-        path = os.path.join(folder, f"mirror_{name}.sp")
-        with open(path, "w") as f:
-            f.write(deck(header, netlist, vdd, tian_v, tian_i, out))
-        run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-        with open(os.path.join(folder, f"mirror_{name}.log"), "w") as f:
-            f.write(run.stdout + run.stderr)
-        if run.returncode != 0 or not os.path.exists(out):
-            fail(f"{name} run failed, see mirror_{name}.log")
-        runs[name] = read(out)
-
-    freq, (va1, vb1, _) = runs["voltage"]
-    freq2, (_, _, i2) = runs["current"]
-    if freq != freq2:
-        fail("the two runs have different frequencies")
-    print(f"pm_deg = {phase_margin(freq, va1, vb1, i2):.2f}")
+        runs[name] = probe_run(folder, f"mirror_{name}", deck(header, netlist, vdd, tian_v, tian_i, out), out)
+    print_margin(runs)
 
 
 if __name__ == "__main__":

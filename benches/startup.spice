@@ -3,7 +3,7 @@
 .include ../circuit/bolsplit.spice
 
 .param tramp=10u
-* gear rides through the self-heating stalls of the hbt model on a fast ramp
+* gear rides through most self-heating stalls of the hbt model on the ramps
 .option method=gear
 vsup vcc 0 pwl 0 0 {tramp} {vdd}
 rin rfin 0 50

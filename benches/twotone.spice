@@ -3,8 +3,8 @@
 .include ../circuit/bolsplit.spice
 .include package.spice
 
-* the run starts from the operating point, which the deck checks against the
-* supply current of the dc bench, so the bias needs no microseconds to settle
+* the run starts from the operating point, so the bias needs no microseconds to settle;
+* its supply current is printed to be held against the dc bench's
 vsup supply 0 dc {vdd}
 * -30 dbm available from 50 ohm is 20 mv peak emf a tone
 vtone1 emf tone2 dc 0 sin 0 20m 2.432g 50n

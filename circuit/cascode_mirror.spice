@@ -14,6 +14,7 @@ xre2r e2r c1r gnd rppd w=1u l=4.53u
 xrbr vcasc br gnd rppd w=0.5u l=1128.5u
 
 * shunt regulator holds c1r one vbe up, a diode keeps its vce low
+* nx 1 each, 0.06 to 0.9 ma over the corners
 xqd vcasc vcasc sd gnd npn13G2 Nx=1
 xqs sd c1r gnd gnd npn13G2 Nx=1
 * 1k feeds the stack and the regulator at 2.25 v and slow_hot
