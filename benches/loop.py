@@ -1,258 +1,188 @@
-import cmath
-import math
 import os
-import re
 import subprocess
 import sys
+from pathlib import Path
 
-CELL = "ptat_bias"
-BREAK_NET = "fb"
-FREQS = "ac dec 40 10 10g"
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
+from bolsplit.raw import read_raw
+from bolsplit.tian import find_break, instance, measure, paths, probe_runs, split_netlist, subcircuits
 
-def fail(message):
-    print(f"loop: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+TOP = "bolsplit"
+DUT = "xdut"
+PARENTS = ["circuit/lna_core.spice", "circuit/bolsplit.spice"]
+FIXTURE = "benches/package.spice"
+SETTLE = "tran 1u 40u 0 10n"
+SETTLE_END = 40e-6
+DRIFT_V = 1e-3
+OPERATING_V = 5e-3
 
 
-def split_loop(text, cell=CELL, net=BREAK_NET, emitter="vbias"):
-    # the transistor whose base is the break net and whose emitter is on the given net
-    # is fed from the probe side instead, so the probe sits in series with its base
-    inside = False
-    hits = 0
+def schematic_text(path):
+    # a parent file with the files that it includes
     out = []
-    for line in joined_lines(text):
+    for line in path.read_text().splitlines():
         words = line.split()
-        low = [w.lower() for w in words]
-        if low[:2] == [".subckt", cell]:
-            inside = True
-        elif low[:1] == [".ends"]:
-            if inside:
-                out.append(f"vtian {net}_tian {net} dc 0 ac {{tian_v}}")
-                out.append(f"itian 0 {net} dc 0 ac {{tian_i}}")
-            inside = False
-        elif inside and len(low) > 5 and low[0].startswith("x") and "npn13g2" in low:
-            if low[2] == net and low[3] == emitter:
-                words[2] = f"{net}_tian"
-                line = " ".join(words)
-                hits += 1
-        out.append(line)
-    if hits != 1:
-        fail(f"expected one transistor from {net} to {emitter} in {cell}, found {hits}")
+        if words[:1] and words[0].lower() == ".include":
+            out.append(schematic_text(path.parent / words[1].strip("'\"")))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def parent_text(whole, netlist):
+    # the levels above the cells that the top reaches, unless signoff hands them over as cells
+    needed, queue = set(), [TOP]
+    while queue:
+        name = queue.pop()
+        if name in needed or name not in whole:
+            continue
+        needed.add(name)
+        queue += [call[2] for call in map(instance, whole[name][1]) if call]
+    out = []
+    for name in sorted(needed - set(netlist)):
+        ports, body = whole[name]
+        out += [f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"]
     return "\n".join(out) + "\n"
 
 
-def probe_lines(net, out):
-    # both sides of the probe and its current, for the two runs of tian's method
-    return [f"let va_re = real(v(x1.{net}))",
-            f"let va_im = imag(v(x1.{net}))",
-            f"let vb_re = real(v(x1.{net}_tian))",
-            f"let vb_im = imag(v(x1.{net}_tian))",
-            "let i_re = real(i(v.x1.vtian))",
-            "let i_im = imag(i(v.x1.vtian))",
-            f"wrdata {out} va_re va_im vb_re vb_im i_re i_im"]
+def spiceinit(folder):
+    # signoff's own init, else the kit's osdi devices
+    for path in [folder, *folder.parents]:
+        own = path / "spice" / ".spiceinit"
+        if own.is_file():
+            text = own.read_text()
+            break
+    else:
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+        if not osdi.is_dir():
+            raise RuntimeError("no .spiceinit and no kit osdi folder")
+        text = "".join(f"osdi {device}\n" for device in sorted(osdi.glob("*.osdi")))
+    # the ip ground pin must stay apart from node 0
+    for line in ("set num_threads=1", "set no_auto_gnd"):
+        if line not in text.splitlines():
+            text += line + "\n"
+    return text
 
 
-def rppd(name, a, b, ohms, width):
-    length = (ohms - 70.0 / width) * (width + 0.012) / 260.0
-    return f"xr{name} {a} {b} 0 rppd w={width:g}u l={length:.3f}u"
-
-
-def load_device(name, units, line, emitter_ohms):
-    # n unit transistors, bases tied through 160k/n, emitters through r/n
-    lines = [rppd(f"b{name}", line, f"b{name}", 160e3 / units, 1),
-             rppd(f"e{name}", f"e{name}", "0", emitter_ohms / units, 100 if emitter_ohms / units < 20 else 10)]
-    lines += [f"xq{name}_{k} lc b{name} e{name} 0 npn13G2 Nx=1" for k in range(units)]
-    return lines
-
-
-def deck(header, netlist, vdd, tian_v, tian_i, out, options, nodeset, settled):
-    # the lna load: 60 core units on vbias, two tails of 8 units on vtail
-    loads = []
-    for name, units in (("q1", 32), ("q3", 26), ("qm", 2)):
-        loads += load_device(name, units, "vbias", 64.0)
-    for name in ("ta", "tb"):
-        loads += load_device(name, 8, "vtail", 800.0)
+def deck(title, includes, supply, options, control):
     return "\n".join([
-        f"* {CELL} loop gain, tian probe at {BREAK_NET}",
-        f".include {header}",
-        f".include {netlist}",
-        f".param tian_v={tian_v} tian_i={tian_i}",
-        options,
-        nodeset,
-        f"vsup vcc 0 {vdd}",
-        "vlc lc 0 1.2",
-        f"x1 vbias vtail vcc 0 {CELL}",
-        *loads,
+        f"* {title}",
+        *(f".include {path}" for path in includes),
+        *options,
+        supply,
+        "vemf emf 0 dc 0",
+        "xsrc emf src rfsource",
+        "xpkg src rfin emitter supply vcc gnd package",
+        f"{DUT} rfin emitter outp outn vcc gnd {TOP}",
+        "xload outp outn gnd mixer_load",
         ".control",
         "set num_threads=1",
-        "op",
-        f"if abs(v(vbias) - {settled}) > 5m",
-        "  echo loop_not_started",
-        "  quit 1",
-        "end",
-        FREQS,
-        *probe_lines(BREAK_NET, out),
+        *control,
         "quit 0",
         ".endc",
         ".end",
         ""])
 
 
-def settle(header, netlist, vdd, folder):
-    # ramp the supply and let the cell start, so that the ac runs linearise the started state
-    out = os.path.join(folder, "loop_settle.txt")
-    if os.path.exists(out):
-        os.remove(out)
-    text = deck(header, netlist, vdd, 0, 0, out, ".option interp", "", 0)
-    text = text.replace(f"vsup vcc 0 {vdd}", f"vsup vcc 0 pwl(0 0 10u {vdd})")
-    body = text[:text.index("op\n")] + f"tran 0.5u 80u 0 20n\nset wr_vecnames\nwrdata {out} all\nquit 0\n.endc\n.end\n"
-    path = os.path.join(folder, "loop_settle.sp")
-    with open(path, "w") as f:
-        f.write(body)
-    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "loop_settle.log"), "w") as f:
-        f.write(run.stdout + run.stderr)
-    if run.returncode != 0 or not os.path.exists(out):
-        fail("settling transient failed, see loop_settle.log")
-    lines = [l for l in open(out).read().splitlines() if l.strip()]
-    names, last = lines[0].split(), lines[-1].split()
-    if abs(float(last[0]) - 80e-6) > 1e-6:
-        fail("settling transient stopped early, see loop_settle.log")
-    values = {names[k]: float(last[k]) for k in range(1, len(names), 2)}
-    nodes = [n for n in values if n != "time" and all(c.isalnum() or c in "._" for c in n)]
-    if "vbias" not in values:
-        fail("no vbias in the settling transient")
-    return ".nodeset " + " ".join(f"v({n})={values[n]:.6g}" for n in nodes), values["vbias"]
+def run(folder, stem, text, outputs):
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    (folder / f"{stem}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{stem}.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
+    missing = [name for name in outputs if not (folder / name).exists()]
+    if result.returncode != 0 or errors or missing:
+        raise RuntimeError(f"the {stem} run failed, see {stem}.log")
 
 
-def spiceinit(folder):
-    path = folder
-    while path != os.path.dirname(path):
-        own = os.path.join(path, "spice", ".spiceinit")
-        if os.path.isfile(own):
-            return open(own).read()
-        path = os.path.dirname(path)
-    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    if not os.path.isdir(osdi):
-        fail("no .spiceinit and no kit osdi folder")
-    return "set num_threads=1\n" + "".join(f"osdi {os.path.join(osdi, n)}\n" for n in sorted(os.listdir(osdi)) if n.endswith(".osdi"))
+def node_voltages(plot, point):
+    # ngspice's own nodes; osdi internal nodes carry # and cannot be set
+    return {name[2:-1]: values[point].real for name, values in plot.items()
+            if name.startswith("v(") and all(c.isalnum() or c in "._" for c in name[2:-1])}
 
 
-def read(path):
-    rows = []
-    for line in open(path):
-        values = line.split()
-        if values and not values[0][0].isalpha():
-            rows.append([float(v) for v in values])
-    if not rows:
-        fail(f"{path} is empty")
-    freq = [r[0] for r in rows]
-    cols = [[complex(r[2 * k + 1], r[2 * k + 3]) for r in rows] for k in (0, 2, 4)]
-    return freq, cols
+def settle(folder, stem, includes, vdd):
+    # a supply ramp starts every self-biased block, so the ac runs linearise the started state
+    text = deck(f"{stem}: whole amplifier after a supply ramp", includes,
+                f"vsup supply 0 pwl 0 0 10u {vdd}",
+                # gear and 10 ns steps ride through the self-heating stalls of the hbt model
+                [".option method=gear interp"],
+                [SETTLE, f"write {stem}_settle.raw"])
+    run(folder, f"{stem}_settle", text, [f"{stem}_settle.raw"])
+    plot = read_raw(folder / f"{stem}_settle.raw")
+    end = plot["time"][-1].real
+    if abs(end - SETTLE_END) > 1e-9:
+        raise RuntimeError(f"the settling transient stopped at {end:.4g} s")
+    final, before = node_voltages(plot, -1), node_voltages(plot, -2)
+    drift = max(final, key=lambda node: abs(final[node] - before[node]))
+    if abs(final[drift] - before[drift]) > DRIFT_V:
+        raise RuntimeError(f"not settled after the ramp, {drift} still moves {final[drift] - before[drift]:.3g} V in the last microsecond")
+    return final
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
+def nodeset(voltages, per_line=6):
+    items = [f"v({node})={value:.9g}" for node, value in voltages.items()]
+    return [(".nodeset " if k == 0 else "+ ") + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+
+
+def loop_bench(stem, cell, base, emitter=None):
+    folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    netlist = os.path.join(folder, "loop_cells.spice")
-    with open(os.environ["SIGNOFF_NETLIST"]) as f:
-        text = f.read()
-    with open(netlist, "w") as f:
-        f.write(split_loop(text))
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write(spiceinit(folder))
+    (folder / ".spiceinit").write_text(spiceinit(folder))
 
-    nodeset, settled = settle(header, netlist, vdd, folder)
+    # the cells that signoff hands over, cut at the break, and the levels above them
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    netlist = subcircuits(text)
+    own = ROOT / "circuit" / f"{cell}.spice"
+    schematic = subcircuits("\n".join(schematic_text(path) for path in [ROOT / path for path in PARENTS] + [own] if path.exists()))
+    owner, net, device = find_break(netlist, schematic, cell, base, emitter)
+    whole = {**schematic, **netlist}
+    found = paths(whole, TOP, owner)
+    if len(found) != 1:
+        raise RuntimeError(f"{TOP} holds {len(found)} instances of {owner}")
+    path = ".".join([DUT] + found[0])
+    (folder / f"{stem}_cells.spice").write_text(split_netlist(text, owner, net, device))
+    (folder / f"{stem}_parents.spice").write_text(parent_text(whole, netlist))
+    includes = [header, f"{stem}_cells.spice", f"{stem}_parents.spice", ROOT / FIXTURE]
 
-    # the plain newton start can fail on this many-state cell; gmin stepping or klu then finds the started point
-    runs = {}
-    for options in ("", ".option noopiter", ".option klu"):
-        runs = {}
-        for name, tv, ti in (("voltage", 1, 0), ("current", 0, 1)):
-            out = os.path.join(folder, f"loop_{name}.txt")
-            result = probe_run(folder, f"loop_{name}", deck(header, netlist, vdd, tv, ti, out, options, nodeset, settled),
-                               out, ("operating point could not", "loop_not_started"))
-            if result is None:
-                break
-            runs[name] = result
-        if len(runs) == 2:
+    settled = settle(folder, stem, includes, vdd)
+
+    # the plain newton start, then gmin stepping alone, then klu
+    for options in ([], [".option noopiter"], [".option klu"]):
+        text = deck(f"{stem}: loop gain of {cell}, tian probe at {net} in {owner}", includes, f"vsup supply 0 dc {vdd}",
+                    options + nodeset(settled),
+                    ["op", f"write {stem}_op.raw", *probe_runs(path, net, stem)])
+        try:
+            run(folder, stem, text, [f"{stem}_op.raw", f"{stem}_voltage.txt", f"{stem}_current.txt"])
+        except RuntimeError as error:
+            print(f"# {error}, next start", file=sys.stderr)
+            continue
+        operating = node_voltages(read_raw(folder / f"{stem}_op.raw"), 0)
+        worst = max(settled, key=lambda node: abs(operating.get(node, float("inf")) - settled[node]))
+        if abs(operating.get(worst, float("inf")) - settled[worst]) <= OPERATING_V:
             break
-    if len(runs) != 2:
-        fail("no started operating point, see loop_voltage.log")
-    print_margin(runs)
+        print(f"# the operating point left the settled state at {worst}, next start", file=sys.stderr)
+    else:
+        raise RuntimeError(f"no operating point at the settled state, see {stem}.log")
+
+    margin, cross = measure(folder, stem)
+    print(f"# worst unity-gain crossing at {cross:.4g} Hz")
+    print(f"pm_deg = {margin:.2f}")
 
 
-def probe_run(folder, stem, text, out, retry_on=()):
-    # one ac run of tian's method; None when the log asks for another start
-    if os.path.exists(out):
-        os.remove(out)
-    path = os.path.join(folder, f"{stem}.sp")
-    with open(path, "w") as f:
-        f.write(text)
-    run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(folder, f"{stem}.log"), "w") as f:
-        f.write(log)
-    if any(marker in log for marker in retry_on):
-        return None
-    if run.returncode != 0 or not os.path.exists(out):
-        fail(f"{stem} run failed, see {stem}.log")
-    if re.search(r"^\s*error", log, re.I | re.M):
-        fail(f"{stem} run reported an error, see {stem}.log")
-    return read(out)
-
-
-def print_margin(runs):
-    freq, (va1, vb1, _) = runs["voltage"]
-    freq2, (_, _, i2) = runs["current"]
-    if freq != freq2:
-        fail("the two runs have different frequencies")
-    print(f"pm_deg = {phase_margin(freq, va1, vb1, i2):.2f}")
-
-
-def phase_margin(freq, va1, vb1, i2):
-    # tian: tv is the return ratio of the voltage run and ti that of the current run,
-    # with vtian from the driver side to the receiving base and itian into the driver side
-    gain = []
-    for a, b, i in zip(va1, vb1, i2):
-        tv = -a / b
-        ti = (1 + i) / (-i)
-        gain.append((tv * ti - 1) / (tv + ti + 2))
-
-    if abs(gain[0]) <= 1 or gain[0].real <= 0:
-        fail(f"loop gain at {freq[0]:g} Hz is {gain[0]:.3g}, not a negative feedback above one")
-    if abs(gain[-1]) >= 1:
-        fail(f"loop gain is still {abs(gain[-1]):.3g} at {freq[-1]:g} Hz")
-    phase = [cmath.phase(gain[0])]
-    for g in gain[1:]:
-        step = cmath.phase(g) - phase[-1]
-        step -= 2 * math.pi * round(step / (2 * math.pi))
-        phase.append(phase[-1] + step)
-
-    # the worst margin over every unity-gain crossing
-    margins = []
-    for k in range(1, len(gain)):
-        lo, hi = abs(gain[k - 1]), abs(gain[k])
-        if (lo - 1) * (hi - 1) < 0 or hi == 1:
-            share = math.log(lo) / (math.log(lo) - math.log(hi))
-            cross = phase[k - 1] + share * (phase[k] - phase[k - 1])
-            margins.append(180.0 + math.degrees(cross))
-    if not margins:
-        fail("no unity-gain crossover")
-    return min(margins)
+def main(stem, cell, base, emitter=None):
+    try:
+        loop_bench(stem, cell, base, emitter)
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"{stem}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
-    main()
+    # the vbias follower of ptat_bias
+    main("loop", "ptat_bias", "fb", "vbias")

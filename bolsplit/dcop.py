@@ -5,13 +5,21 @@ from pathlib import Path
 
 from bolsplit.raw import read_raw
 
-# one line of the expanded netlist per npn13G2, terminals first
-TRANSISTOR = re.compile(r"^\s*\d+\s*:\s*(q\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s.*npn13g2", re.IGNORECASE | re.MULTILINE)
+# one line of the expanded netlist per bipolar device, terminals first
+DEVICE = re.compile(r"^[ \t]*\d+[ \t]*:[ \t]*(q\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
+# written by .option savecurrents
+CURRENT = re.compile(r"^i\(@(q\S+)\[ic\]\)$")
+
+
+def devices(listing):
+    found = {}
+    for name, collector, base, emitter, rest in DEVICE.findall(Path(listing).read_text()):
+        found[name.lower()] = (collector.lower(), emitter.lower(), "npn13g2" in rest.lower())
+    return found
 
 
 def transistors(listing):
-    found = [(name.lower(), collector.lower(), emitter.lower())
-             for name, collector, base, emitter in TRANSISTOR.findall(Path(listing).read_text())]
+    found = {name: (collector, emitter) for name, (collector, emitter, npn13g2) in devices(listing).items() if npn13g2}
     if not found:
         raise ValueError(f"{listing}: no npn13G2 in the expanded netlist")
     return found
@@ -26,18 +34,26 @@ def node_voltage(plot, node):
     return plot[name][-1]
 
 
-def collector_emitter(listing, plot):
+def collector_emitter(transistors, plot):
     return {name: node_voltage(plot, collector) - node_voltage(plot, emitter)
-            for name, collector, emitter in transistors(listing)}
+            for name, (collector, emitter) in transistors.items()}
 
 
 def collector_currents(plot):
-    # written by .option savecurrents as i(@q.path.qnpn13g2[ic])
-    currents = {name[3:-5]: values[-1] for name, values in plot.items()
-                if name.startswith("i(@q") and name.endswith("[ic])")}
+    currents = {match.group(1): values[-1] for name, values in plot.items() if (match := CURRENT.match(name))}
     if not currents:
         raise ValueError("no collector currents in the raw file; the deck needs .option savecurrents")
     return currents
+
+
+def check_devices(listing, currents):
+    # a listing or raw file cut short misses devices that the other one holds
+    listed = devices(listing)
+    unlisted = sorted(set(currents) - set(listed))
+    unsaved = sorted(name for name, (_, _, npn13g2) in listed.items() if npn13g2 and name not in currents)
+    if unlisted or unsaved:
+        raise ValueError(f"the listing and the raw file disagree: {len(unlisted)} devices not listed "
+                         f"({', '.join(unlisted[:3])}), {len(unsaved)} without a current ({', '.join(unsaved[:3])})")
 
 
 def group_current(currents, pattern):
@@ -48,28 +64,30 @@ def group_current(currents, pattern):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="highest collector-emitter voltage and group currents at the end of a transient")
+    parser = argparse.ArgumentParser(prog="python3 -m bolsplit.dcop",
+                                     description="highest collector-emitter voltage and group currents at the end of a transient")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--group", action="append", default=[], metavar="NAME=PATTERN",
                         help="print NAME as the summed collector current in mA of devices whose name holds PATTERN")
     arguments = parser.parse_args()
     if not arguments.folder:
         parser.error("no run folder given and SIGNOFF_DIR is not set")
+    groups = [group.partition("=") for group in arguments.group]
+    for name, equals, pattern in groups:
+        if not name or not equals or not pattern:
+            parser.error(f"group {name}{equals}{pattern} is not NAME=PATTERN")
     folder = Path(arguments.folder)
 
     plot = read_raw(folder / "dc.raw")
-    voltages = collector_emitter(folder / "listing.txt", plot)
+    currents = collector_currents(plot)
+    check_devices(folder / "listing.txt", currents)
+    voltages = collector_emitter(transistors(folder / "listing.txt"), plot)
     worst = max(voltages, key=voltages.get)
+    sums = [(name, group_current(currents, pattern.lower())) for name, _, pattern in groups]
     print(f"# highest vce in {worst} of {len(voltages)} devices")
     print(f"vce_max_v = {voltages[worst]:.6g}")
-
-    if arguments.group:
-        currents = collector_currents(plot)
-        for group in arguments.group:
-            name, equals, pattern = group.partition("=")
-            if not equals or not pattern:
-                parser.error(f"group {group!r} is not NAME=PATTERN")
-            print(f"{name} = {group_current(currents, pattern.lower()) * 1e3:.6g}")
+    for name, current in sums:
+        print(f"{name} = {current * 1e3:.6g}")
 
 
 if __name__ == "__main__":

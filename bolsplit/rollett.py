@@ -21,19 +21,10 @@ def read_sparam(path):
 
 
 def mixed_mode(network, inp=0, outp=1, outn=2):
-    # se2gmm takes the pair first, so outp, outn, input become differential, common, input
-    order = [outp, outn, inp]
-    pair_first = skrf.Network(frequency=network.frequency, s=network.s[:, order][:, :, order], z0=network.z0[:, order])
-    pair_first.se2gmm(p=1)
-    return skrf.Network(frequency=network.frequency, s=pair_first.s[:, [2, 0]][:, :, [2, 0]], z0=pair_first.z0[:, [2, 0]])
-
-
-def rollett(s):
-    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    delta = np.abs(s11 * s22 - s12 * s21)
-    with np.errstate(divide="ignore"):
-        k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta**2) / (2 * np.abs(s12 * s21))
-    return k, delta
+    # se2gmm takes the pair on the first ports, so outp, outn, input become differential, common, input
+    modes = network.renumbered([outp, outn, inp], [0, 1, 2])
+    modes.se2gmm(p=1)
+    return modes.subnetwork([2, 0])
 
 
 def stability(network, inp=0, outp=1, outn=2):
@@ -41,7 +32,9 @@ def stability(network, inp=0, outp=1, outn=2):
     low, high = BAND
     if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
         raise ValueError(f"the sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover {low:.4g} to {high:.4g} Hz")
-    k, delta = rollett(mixed_mode(network, inp, outp, outn).s)
+    two_port = mixed_mode(network, inp, outp, outn)
+    k = two_port.stability
+    delta = np.abs(np.linalg.det(two_port.s))
     band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     return k[band].min(), delta[band].max()
 
