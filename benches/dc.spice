@@ -19,8 +19,16 @@ set width=1000
 tran 10n 40u 0 10n
 meas tran isupply avg i(vsup) from=39u to=40u
 meas tran vsupply avg v(supply) from=39u to=40u
+let outp_gnd = v(outp) - v(gnd)
+let outn_gnd = v(outn) - v(gnd)
+meas tran voutp avg outp_gnd from=39u to=40u
+meas tran voutn avg outn_gnd from=39u to=40u
 let power_mw = -isupply*vsupply*1e3
+let offset_mv = (voutp - voutn)*1e3
+let cm_v = (voutp + voutn)/2
 print power_mw
+print offset_mv
+print cm_v
 listing expand > listing.txt
 
 write dc.raw

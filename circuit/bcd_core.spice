@@ -1,18 +1,19 @@
 .subckt bcd_core rfin emitter colp coln vbias vcasc vcc gnd
 
-* input snubber, damps the emitter pad resonance near 18 ghz
+* input snubber
+* 50 ohm and 100 ff damp the emitter pad resonance near 18 ghz
 xrsn rfin sn gnd rppd w=4u l=0.5u
 xcsn sn gnd cap_cmim w=8.1u l=8.1u
 
-* input dc block, 10 pf, in the input resonance
+* input
+* 10 pf dc block, part of the input resonance
 xcin rfin b1 cap_cmim w=81.6u l=81.6u
-* base feed, 160k unit over 32
-xrb1 vbias b1 gnd rppd w=0.5u l=9.46u
-* c1 sets q1's effective ft, so re(zin) = wt*l1 = 50 ohm
-* returned to the foot of re1
+* 5k, the 160k unit base feed over 32 units
+xrb1 vbias b1 gnd rppd w=0.5u l=9.57u
+* 1.1 pf to the foot of re1, sets re(zin) = wt*l1 = 50 ohm
 xc1 b1 emitter cap_cmim w=27u l=27u
 
-* q1, 32 units at 125 ua, 64 ohm each (re1 of 2 ohm)
+* q1, 32 units at 125 ua, 64 ohm each for re1 of 2 ohm
 xq1_01 c1 b1 e1_01 gnd npn13G2 Nx=1
 xre1_01 e1_01 emitter gnd rppd w=4u l=0.72u
 xq1_02 c1 b1 e1_02 gnd npn13G2 Nx=1
@@ -78,93 +79,109 @@ xre1_31 e1_31 emitter gnd rppd w=4u l=0.72u
 xq1_32 c1 b1 e1_32 gnd npn13G2 Nx=1
 xre1_32 e1_32 emitter gnd rppd w=4u l=0.72u
 
-* q2, nx 10 at 4 ma
+* q2
+* nx 10 keeps rb and re noise low
 xq2 colp b e2 gnd npn13G2 Nx=10
-* re of 30 ohm dilutes current mismatch, quiets q2
+* 30 ohm dilutes q1 and q3 mismatch and quiets q2
 xre2 e2 c1 gnd rppd w=8u l=0.65u
-* 180 ff, current gain of 10 at 2.44 ghz
+* 180 ff to the foot of re2, current gain of 10 at 2.44 ghz
 xc2 b c1 cap_cmim w=10.9u l=10.9u
-* cbal, 14 ff, trimmed for balance at typical
-xcbal colp b cap_cmim w=3.0u l=3.0u
 
-* node b fed only through r_b, 10k
-xrb vcasc b gnd rppd w=0.5u l=19.19u
+* balance
+* the collector-base junctions of q2 and q4 load node b, and node b follows the q4 side.
+* four nx 7 dummies put the same kind of junction from colp to b, so the correction
+* tracks the hbt corner and the collector bias as the error does
+xqbal1 colp b b gnd npn13G2 Nx=7
+xqbal2 colp b b gnd npn13G2 Nx=7
+xqbal3 colp b b gnd npn13G2 Nx=7
+xqbal4 colp b b gnd npn13G2 Nx=7
 
-* q3, 26 units at q1 density, 3.25 ma
+* 10k node b feed, base currents of q2 and q4 only
+xrb vcasc b gnd rppd w=0.5u l=19.42u
+
+* q3, 32 units at q1's current
+* 72 ohm units, 64 ohm plus the dc drop of l1 under q1 that q3 does not see
 xq3_01 e4 b3 e3_01 gnd npn13G2 Nx=1
-xre3_01 e3_01 gnd gnd rppd w=4u l=0.72u
+xre3_01 e3_01 gnd gnd rppd w=4u l=0.84u
 xq3_02 e4 b3 e3_02 gnd npn13G2 Nx=1
-xre3_02 e3_02 gnd gnd rppd w=4u l=0.72u
+xre3_02 e3_02 gnd gnd rppd w=4u l=0.84u
 xq3_03 e4 b3 e3_03 gnd npn13G2 Nx=1
-xre3_03 e3_03 gnd gnd rppd w=4u l=0.72u
+xre3_03 e3_03 gnd gnd rppd w=4u l=0.84u
 xq3_04 e4 b3 e3_04 gnd npn13G2 Nx=1
-xre3_04 e3_04 gnd gnd rppd w=4u l=0.72u
+xre3_04 e3_04 gnd gnd rppd w=4u l=0.84u
 xq3_05 e4 b3 e3_05 gnd npn13G2 Nx=1
-xre3_05 e3_05 gnd gnd rppd w=4u l=0.72u
+xre3_05 e3_05 gnd gnd rppd w=4u l=0.84u
 xq3_06 e4 b3 e3_06 gnd npn13G2 Nx=1
-xre3_06 e3_06 gnd gnd rppd w=4u l=0.72u
+xre3_06 e3_06 gnd gnd rppd w=4u l=0.84u
 xq3_07 e4 b3 e3_07 gnd npn13G2 Nx=1
-xre3_07 e3_07 gnd gnd rppd w=4u l=0.72u
+xre3_07 e3_07 gnd gnd rppd w=4u l=0.84u
 xq3_08 e4 b3 e3_08 gnd npn13G2 Nx=1
-xre3_08 e3_08 gnd gnd rppd w=4u l=0.72u
+xre3_08 e3_08 gnd gnd rppd w=4u l=0.84u
 xq3_09 e4 b3 e3_09 gnd npn13G2 Nx=1
-xre3_09 e3_09 gnd gnd rppd w=4u l=0.72u
+xre3_09 e3_09 gnd gnd rppd w=4u l=0.84u
 xq3_10 e4 b3 e3_10 gnd npn13G2 Nx=1
-xre3_10 e3_10 gnd gnd rppd w=4u l=0.72u
+xre3_10 e3_10 gnd gnd rppd w=4u l=0.84u
 xq3_11 e4 b3 e3_11 gnd npn13G2 Nx=1
-xre3_11 e3_11 gnd gnd rppd w=4u l=0.72u
+xre3_11 e3_11 gnd gnd rppd w=4u l=0.84u
 xq3_12 e4 b3 e3_12 gnd npn13G2 Nx=1
-xre3_12 e3_12 gnd gnd rppd w=4u l=0.72u
+xre3_12 e3_12 gnd gnd rppd w=4u l=0.84u
 xq3_13 e4 b3 e3_13 gnd npn13G2 Nx=1
-xre3_13 e3_13 gnd gnd rppd w=4u l=0.72u
+xre3_13 e3_13 gnd gnd rppd w=4u l=0.84u
 xq3_14 e4 b3 e3_14 gnd npn13G2 Nx=1
-xre3_14 e3_14 gnd gnd rppd w=4u l=0.72u
+xre3_14 e3_14 gnd gnd rppd w=4u l=0.84u
 xq3_15 e4 b3 e3_15 gnd npn13G2 Nx=1
-xre3_15 e3_15 gnd gnd rppd w=4u l=0.72u
+xre3_15 e3_15 gnd gnd rppd w=4u l=0.84u
 xq3_16 e4 b3 e3_16 gnd npn13G2 Nx=1
-xre3_16 e3_16 gnd gnd rppd w=4u l=0.72u
+xre3_16 e3_16 gnd gnd rppd w=4u l=0.84u
 xq3_17 e4 b3 e3_17 gnd npn13G2 Nx=1
-xre3_17 e3_17 gnd gnd rppd w=4u l=0.72u
+xre3_17 e3_17 gnd gnd rppd w=4u l=0.84u
 xq3_18 e4 b3 e3_18 gnd npn13G2 Nx=1
-xre3_18 e3_18 gnd gnd rppd w=4u l=0.72u
+xre3_18 e3_18 gnd gnd rppd w=4u l=0.84u
 xq3_19 e4 b3 e3_19 gnd npn13G2 Nx=1
-xre3_19 e3_19 gnd gnd rppd w=4u l=0.72u
+xre3_19 e3_19 gnd gnd rppd w=4u l=0.84u
 xq3_20 e4 b3 e3_20 gnd npn13G2 Nx=1
-xre3_20 e3_20 gnd gnd rppd w=4u l=0.72u
+xre3_20 e3_20 gnd gnd rppd w=4u l=0.84u
 xq3_21 e4 b3 e3_21 gnd npn13G2 Nx=1
-xre3_21 e3_21 gnd gnd rppd w=4u l=0.72u
+xre3_21 e3_21 gnd gnd rppd w=4u l=0.84u
 xq3_22 e4 b3 e3_22 gnd npn13G2 Nx=1
-xre3_22 e3_22 gnd gnd rppd w=4u l=0.72u
+xre3_22 e3_22 gnd gnd rppd w=4u l=0.84u
 xq3_23 e4 b3 e3_23 gnd npn13G2 Nx=1
-xre3_23 e3_23 gnd gnd rppd w=4u l=0.72u
+xre3_23 e3_23 gnd gnd rppd w=4u l=0.84u
 xq3_24 e4 b3 e3_24 gnd npn13G2 Nx=1
-xre3_24 e3_24 gnd gnd rppd w=4u l=0.72u
+xre3_24 e3_24 gnd gnd rppd w=4u l=0.84u
 xq3_25 e4 b3 e3_25 gnd npn13G2 Nx=1
-xre3_25 e3_25 gnd gnd rppd w=4u l=0.72u
+xre3_25 e3_25 gnd gnd rppd w=4u l=0.84u
 xq3_26 e4 b3 e3_26 gnd npn13G2 Nx=1
-xre3_26 e3_26 gnd gnd rppd w=4u l=0.72u
-xrb3 vbias b3 gnd rppd w=0.5u l=11.7u
+xre3_26 e3_26 gnd gnd rppd w=4u l=0.84u
+xq3_27 e4 b3 e3_27 gnd npn13G2 Nx=1
+xre3_27 e3_27 gnd gnd rppd w=4u l=0.84u
+xq3_28 e4 b3 e3_28 gnd npn13G2 Nx=1
+xre3_28 e3_28 gnd gnd rppd w=4u l=0.84u
+xq3_29 e4 b3 e3_29 gnd npn13G2 Nx=1
+xre3_29 e3_29 gnd gnd rppd w=4u l=0.84u
+xq3_30 e4 b3 e3_30 gnd npn13G2 Nx=1
+xre3_30 e3_30 gnd gnd rppd w=4u l=0.84u
+xq3_31 e4 b3 e3_31 gnd npn13G2 Nx=1
+xre3_31 e3_31 gnd gnd rppd w=4u l=0.84u
+xq3_32 e4 b3 e3_32 gnd npn13G2 Nx=1
+xre3_32 e3_32 gnd gnd rppd w=4u l=0.84u
+* 5k, as xrb1
+xrb3 vbias b3 gnd rppd w=0.5u l=9.57u
 
-* c0, 10 pf on e4, lowers q4's base impedance
+* 10 pf on e4, lowers q4's base impedance
 xc0 e4 gnd cap_cmim w=81.6u l=81.6u
 
-* q4 as q2
+* q4, a copy of q2
 xq4 coln b e4r gnd npn13G2 Nx=10
 xre4 e4r e4 gnd rppd w=8u l=0.65u
-* 137 ff, smaller than c2 for q4's larger re and the stray on b
-xc4 b e4 cap_cmim w=9.5u l=9.5u
+xc4 b e4 cap_cmim w=10.9u l=10.9u
 
-* 80 ohm loads, about 21 db with the buffer
+* loads
+* 80 ohm, about 21 db with the buffer
 xrlp vl colp gnd rppd w=4u l=0.963u
 xrln vl coln gnd rppd w=4u l=0.963u
-* 39 ohm common drop, 0.6 v ptat with the loads
-xrcm vcc vl gnd rppd w=8u l=0.931u
+* 35 ohm common drop, 0.6 v ptat with the loads
+xrcm vcc vl gnd rppd w=8u l=0.82u
+* 3 pf, an ac ground on vl well below the band
 xcvl vl gnd cap_cmim w=45u l=45u
-
-* wire loads
-xcpb b gnd cparasitic c=10f
-xcpe4 e4 gnd cparasitic c=20f
-xcpp colp gnd cparasitic c=15f
-xcpn coln gnd cparasitic c=15f
-xcpin b1 gnd cparasitic c=20f
 .ends bcd_core

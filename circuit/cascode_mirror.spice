@@ -3,15 +3,16 @@
 * replica of q1, one unit on vbias
 xq1r c1r b1r e1r gnd npn13G2 Nx=1
 xre1r e1r gnd gnd rppd w=4u l=0.72u
-xrb1r vbias b1r gnd rppd w=0.5u l=311.3u
+* 160k unit base feed
+xrb1r vbias b1r gnd rppd w=0.5u l=314.8u
 
 * replica of q2 at 0.125 ma
 xq2r vcasc br e2r gnd npn13G2 Nx=1
-* 1.2k, re drop of q2 plus the vbe lost at a third of q2's density
+* 1.23k, re drop of q2 plus the vbe lost at a third of q2's density
 xre2r e2r c1r gnd rppd w=1u l=4.53u
-* r_b times 58, the base current ratio, so node b
-* sits where the replica's base does
-xrbr vcasc br gnd rppd w=0.5u l=1128.5u
+* r_b times 62.4, the ratio of the q2 and q4 base currents to the replica's,
+* so node b sits where the replica's base does
+xrbr vcasc br gnd rppd w=0.5u l=1228.5u
 
 * shunt regulator holds c1r one vbe up, a diode keeps its vce low
 * nx 1 each, 0.06 to 0.9 ma over the corners
