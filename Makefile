@@ -24,6 +24,9 @@ test: setup
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-layout model datasheet twotone:
+layout:
+	$(PYTHON_EXE) layout/lna_core.py
+
+model datasheet twotone:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

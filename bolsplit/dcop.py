@@ -63,17 +63,33 @@ def group_current(currents, pattern):
     return sum(members)
 
 
+def same_net(node, net):
+    # a flat extracted cell names x1/n as x1_n, where the schematic gives x1.n
+    node, net = node.replace(".", "_"), net.lower().replace(".", "_")
+    return node == net or node.endswith("_" + net)
+
+
+def collector_current(listing, currents, net):
+    members = [currents[name] for name, (collector, _) in transistors(listing).items() if same_net(collector, net)]
+    if not members:
+        raise ValueError(f"no npn13G2 has its collector on {net!r}")
+    return sum(members)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m bolsplit.dcop",
                                      description="highest collector-emitter voltage and group currents at the end of a transient")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--group", action="append", default=[], metavar="NAME=PATTERN",
                         help="print NAME as the summed collector current in mA of devices whose name holds PATTERN")
+    parser.add_argument("--collector", action="append", default=[], metavar="NAME=NET",
+                        help="print NAME as the summed collector current in mA of the npn13G2 whose collector is on NET")
     arguments = parser.parse_args()
     if not arguments.folder:
         parser.error("no run folder given and SIGNOFF_DIR is not set")
     groups = [group.partition("=") for group in arguments.group]
-    for name, equals, pattern in groups:
+    nets = [group.partition("=") for group in arguments.collector]
+    for name, equals, pattern in groups + nets:
         if not name or not equals or not pattern:
             parser.error(f"group {name}{equals}{pattern} is not NAME=PATTERN")
     folder = Path(arguments.folder)
@@ -83,7 +99,8 @@ def main():
     check_devices(folder / "listing.txt", currents)
     voltages = collector_emitter(transistors(folder / "listing.txt"), plot)
     worst = max(voltages, key=voltages.get)
-    sums = [(name, group_current(currents, pattern.lower())) for name, _, pattern in groups]
+    sums = [(name, collector_current(folder / "listing.txt", currents, net)) for name, _, net in nets]
+    sums += [(name, group_current(currents, pattern.lower())) for name, _, pattern in groups]
     print(f"# highest vce in {worst} of {len(voltages)} devices")
     print(f"vce_max_v = {voltages[worst]:.6g}")
     for name, current in sums:

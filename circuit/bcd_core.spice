@@ -168,6 +168,29 @@ xre3_32 e3_32 gnd gnd rppd w=4u l=0.84u
 * 5k, as xrb1
 xrb3 vbias b3 gnd rppd w=0.5u l=9.57u
 
+* array end dummies
+* ten npn13g2 units with their resistors close the q1 and q3 rows, so edge units see the same neighbours
+xqdum_01 gnd gnd edum_01 gnd npn13G2 Nx=1
+xredum_01 edum_01 gnd gnd rppd w=4u l=0.72u
+xqdum_02 gnd gnd edum_02 gnd npn13G2 Nx=1
+xredum_02 edum_02 gnd gnd rppd w=4u l=0.72u
+xqdum_03 gnd gnd edum_03 gnd npn13G2 Nx=1
+xredum_03 edum_03 gnd gnd rppd w=4u l=0.72u
+xqdum_04 gnd gnd edum_04 gnd npn13G2 Nx=1
+xredum_04 edum_04 gnd gnd rppd w=4u l=0.72u
+xqdum_05 gnd gnd edum_05 gnd npn13G2 Nx=1
+xredum_05 edum_05 gnd gnd rppd w=4u l=0.72u
+xqdum_06 gnd gnd edum_06 gnd npn13G2 Nx=1
+xredum_06 edum_06 gnd gnd rppd w=4u l=0.72u
+xqdum_07 gnd gnd edum_07 gnd npn13G2 Nx=1
+xredum_07 edum_07 gnd gnd rppd w=4u l=0.72u
+xqdum_08 gnd gnd edum_08 gnd npn13G2 Nx=1
+xredum_08 edum_08 gnd gnd rppd w=4u l=0.72u
+xqdum_09 gnd gnd edum_09 gnd npn13G2 Nx=1
+xredum_09 edum_09 gnd gnd rppd w=4u l=0.72u
+xqdum_10 gnd gnd edum_10 gnd npn13G2 Nx=1
+xredum_10 edum_10 gnd gnd rppd w=4u l=0.72u
+
 * 10 pf on e4, lowers q4's base impedance
 xc0 e4 gnd cap_cmim w=81.6u l=81.6u
 

@@ -4,7 +4,8 @@
 xq1r c1r b1r e1r gnd npn13G2 Nx=1
 xre1r e1r gnd gnd rppd w=4u l=0.72u
 * 160k unit base feed
-xrb1r vbias b1r gnd rppd w=0.5u l=314.8u
+* folded in 8 stripes, l is one stripe's length
+xrb1r vbias b1r gnd rppd w=0.5u l=38.715u b=7
 
 * replica of q2 at 0.125 ma
 xq2r vcasc br e2r gnd npn13G2 Nx=1
@@ -12,7 +13,8 @@ xq2r vcasc br e2r gnd npn13G2 Nx=1
 xre2r e2r c1r gnd rppd w=1u l=4.53u
 * r_b times 62.4, the ratio of the q2 and q4 base currents to the replica's,
 * so node b sits where the replica's base does
-xrbr vcasc br gnd rppd w=0.5u l=1228.5u
+* folded in 30 stripes
+xrbr vcasc br gnd rppd w=0.5u l=40.245u b=29
 
 * shunt regulator holds c1r one vbe up, a diode keeps its vce low
 * nx 1 each, 0.06 to 0.9 ma over the corners

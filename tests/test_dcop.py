@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from bolsplit.dcop import check_devices, collector_currents, collector_emitter, group_current, transistors
+from bolsplit.dcop import check_devices, collector_current, collector_currents, collector_emitter, group_current, same_net, transistors
 from bolsplit.raw import read_raw
 from helpers import ROOT, figures, module, ngspice, write_raw
 
@@ -119,3 +119,39 @@ def test_truncated_raw(tmp_path, binary, cut):
 @pytest.mark.parametrize("group", ["ic_q1_ma=xq9_", "ic_q1_ma", "=xq1_", "ic_q1_ma="])
 def test_bad_group(tmp_path, group):
     assert failed(module("dcop", run_folder(tmp_path), "--group", group))
+
+
+def test_collector_groups(tmp_path):
+    plot = read_raw(run_folder(tmp_path) / "dc.raw")
+    currents = collector_currents(plot)
+    listing = tmp_path / "listing.txt"
+    assert collector_current(listing, currents, "c1") == pytest.approx(1e-3)
+    assert collector_current(listing, currents, "c2") == pytest.approx(2e-3)
+    assert collector_current(listing, currents, "c3") == pytest.approx(0.5e-3)
+    with pytest.raises(ValueError):
+        collector_current(listing, currents, "c4")
+
+
+@pytest.mark.parametrize("node, net, same", [
+    ("xdut.xcore.xcore.c1", "xcore.c1", True),
+    ("xdut.xcore.xcore_c1", "xcore.c1", True),
+    ("xdut.xcore.xcore_c1", "xcore_c1", True),
+    ("xdut.xcore.xmirror_c1r", "xcore.c1", False),
+    ("xdut.xcore.xcore.c10", "xcore.c1", False),
+    ("xdut.xcore.axcore_c1", "xcore.c1", False),
+])
+def test_same_net(node, net, same):
+    assert same_net(node, net) is same
+
+
+def test_collector_option(tmp_path):
+    result = module("dcop", run_folder(tmp_path), "--collector", "ic_c2_ma=c2", "--collector", "ic_c3_ma=c3")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["ic_c2_ma"] == [pytest.approx(2.0)]
+    assert found["ic_c3_ma"] == [pytest.approx(0.5)]
+
+
+@pytest.mark.parametrize("collector", ["ic_q1_ma=c9", "ic_q1_ma", "=c1", "ic_q1_ma="])
+def test_bad_collector(tmp_path, collector):
+    assert failed(module("dcop", run_folder(tmp_path), "--collector", collector))
