@@ -124,6 +124,28 @@ def settle(folder, stem, includes, vdd):
     return final
 
 
+def floating_nets(text):
+    # nets that only capacitors reach, or resistors of a teraohm and more, have no defined dc level
+    anchored, seen = set(), set()
+    for line in text.lower().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) < 3 or words[0][0] in "*.+":
+            continue
+        kind = words[0][0]
+        nets = words[1:3] if kind in "rcl" else words[1:-1]
+        seen.update(nets)
+        if kind == "c":
+            continue
+        if kind == "r" and len(words) > 3:
+            try:
+                if float(words[3]) >= 1e12:
+                    continue
+            except ValueError:
+                pass
+        anchored.update(nets)
+    return seen - anchored
+
+
 def nodeset(voltages, per_line=6):
     items = [f"v({node})={value:.9g}" for node, value in voltages.items()]
     return [(".nodeset " if k == 0 else "+ ") + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
@@ -151,6 +173,8 @@ def loop_bench(stem, cell, base, emitter=None):
     includes = [header, f"{stem}_cells.spice", f"{stem}_parents.spice", ROOT / FIXTURE]
 
     settled = settle(folder, stem, includes, vdd)
+    floating = floating_nets(text)
+    judged = {node: value for node, value in settled.items() if node.split(".")[-1] not in floating}
 
     # the plain newton start, then gmin stepping alone, then klu
     for options in ([], [".option noopiter"], [".option klu"]):
@@ -163,8 +187,8 @@ def loop_bench(stem, cell, base, emitter=None):
             print(f"# {error}, next start", file=sys.stderr)
             continue
         operating = node_voltages(read_raw(folder / f"{stem}_op.raw"), 0)
-        worst = max(settled, key=lambda node: abs(operating.get(node, float("inf")) - settled[node]))
-        if abs(operating.get(worst, float("inf")) - settled[worst]) <= OPERATING_V:
+        worst = max(judged, key=lambda node: abs(operating.get(node, float("inf")) - judged[node]))
+        if abs(operating.get(worst, float("inf")) - judged[worst]) <= OPERATING_V:
             break
         print(f"# the operating point left the settled state at {worst}, next start", file=sys.stderr)
     else:

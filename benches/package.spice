@@ -1,6 +1,6 @@
 * package, source and mixer load fixtures for the bolsplit benches
 
-.param l0=2.3n l1=0.75n
+.param l0=2.9n l1=0.75n
 .param wq=6.2831853*2.44g/30
 
 * 50 ohm source

@@ -10,8 +10,9 @@ xcsn sn gnd cap_cmim w=8.1u l=8.1u
 xcin rfin b1 cap_cmim w=81.6u l=81.6u
 * 5k, the 160k unit base feed over 32 units
 xrb1 vbias b1 gnd rppd w=0.5u l=9.57u
-* 1.1 pf to the foot of re1, sets re(zin) = wt*l1 = 50 ohm
-xc1 b1 emitter cap_cmim w=27u l=27u
+* 0.39 pf to the foot of re1, with q1's own charge and the wiring on b1
+* it sets re(zin) = wt*l1 = 50 ohm
+xc1 b1 emitter cap_cmim w=16u l=16u
 
 * q1, 32 units at 125 ua, 64 ohm each for re1 of 2 ohm
 xq1_01 c1 b1 e1_01 gnd npn13G2 Nx=1
@@ -167,6 +168,8 @@ xq3_32 e4 b3 e3_32 gnd npn13G2 Nx=1
 xre3_32 e3_32 gnd gnd rppd w=4u l=0.84u
 * 5k, as xrb1
 xrb3 vbias b3 gnd rppd w=0.5u l=9.57u
+* 1 pf holds q3's base at ac ground, against its feed noise and the coupling from b1
+xcb3 b3 gnd cap_cmim w=26u l=26u
 
 * array end dummies
 * ten npn13g2 units with their resistors close the q1 and q3 rows, so edge units see the same neighbours

@@ -29,8 +29,8 @@ def rect(layer, x1, y1, x2, y2):
     top.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(db.DPoint(x1, y1), db.DPoint(x2, y2)))
 
 
-def via(x, y, bottom, upper, columns=2):
-    place("via_stack", x, y, b_layer=METALS[bottom], t_layer=METALS[upper], vn_columns=columns, vn_rows=2)
+def via(x, y, bottom, upper, columns=2, rows=2):
+    place("via_stack", x, y, b_layer=METALS[bottom], t_layer=METALS[upper], vn_columns=columns, vn_rows=rows)
 
 
 def label(layer, x, y, text):
@@ -173,11 +173,18 @@ rect("m4", -3.5, -69.2, -2.5, YB + 5.3)
 rect("m4", -8.85, YB + 4.7, -2.5, YB + 5.3)
 rect("m4", -8.85, YB + 4.7, -8.15, YB + 8.52)
 
-# 3 pf on vl, above c0
-place("cmim", 72.6, 86, w="45u", l="45u")
-rect("m5", 72, 83, 118.2, 86)
+# 3 pf on vl, above the outer c0 units
+place("cmim", 110.4, 86, w="45u", l="45u")
+rect("m5", 72, 83, 155.4, 86)
 via(52, YB + 7.25, "m3", "tm1")
-rect("tm1", 51.05, YB + 6.3, 75, YB + 8.2)
+rect("tm1", 51.05, YB + 6.3, 112, YB + 8.2)
+
+# cb3 beside the b3 spine, bottom plate straight onto the gnd spine
+place("cmim", 72.6, 86, w="26u", l="26u")
+via(55.5, 88.4, "m4", "tm1")
+rect("tm1", 54.55, 87.45, 74, 89.35)
+rect("m5", 63, 91, 73, 111)
+via(65, 101, "m4", "m5", columns=4, rows=40)
 
 # c0 and the input dc block, 10 pf each as four units
 for i in range(2):
@@ -198,10 +205,10 @@ via(-55.5, 41.5, "m4", "m5")
 label("tm1", -148, 20, "rfin")
 
 # c1 from b1 to the emitter pad
-place("cmim", -118, 88, w="27u", l="27u")
-rect("m5", -91, 104, -59.65, 107)
+place("cmim", -86, 98, w="16u", l="16u")
+rect("m5", -70, 104, -59.65, 107)
 via(-60, 105.5, "m4", "m5")
-rect("tm1", -92, 110, -54.55, 112)
+rect("tm1", -71, 110, -54.55, 112)
 via(-55.5, 111, "m4", "tm1")
 
 # input snubber
