@@ -283,6 +283,12 @@ via(39.97, -68.38, "m1", "m5")
 rect("m5", -3.35, -69.3, 40.32, -68.0)
 via(-3, -68.65, "m4", "m5")
 
+# cbr over the br end of xrbr
+# its metal5 bottom plate joins the vcasc strip, so br is only the top plate and a short hop
+place("cmim", 22, -67.5, w="14u", l="14u")
+via(20.25, -60.5, "m3", "tm1")
+rect("tm1", 20.25, -61.32, 23, -59.68)
+
 # 2 pf on vcasc
 place("cmim", -50, YM - 20, w="36.5u", l="36.5u")
 rect("tm1", -15, YM + 9.05, -2.05, YM + 10.95)
