@@ -18,7 +18,7 @@ tables: setup
 sim: setup
 	$(PYTHON) tools/sim.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
