@@ -105,7 +105,7 @@ def node_voltages(plot, point):
             if name.startswith("v(") and all(c.isalnum() or c in "._" for c in name[2:-1])}
 
 
-def settle(folder, stem, includes, vdd):
+def settle(folder, stem, includes, vdd, floating=frozenset()):
     # a supply ramp starts every self-biased block, so the ac runs linearise the started state
     text = deck(f"{stem}: whole amplifier after a supply ramp", includes,
                 f"vsup supply 0 pwl 0 0 10u {vdd}",
@@ -118,7 +118,7 @@ def settle(folder, stem, includes, vdd):
     if abs(end - SETTLE_END) > 1e-9:
         raise RuntimeError(f"the settling transient stopped at {end:.4g} s")
     final, before = node_voltages(plot, -1), node_voltages(plot, -2)
-    drift = max(final, key=lambda node: abs(final[node] - before[node]))
+    drift = max((node for node in final if node.split(".")[-1] not in floating), key=lambda node: abs(final[node] - before[node]))
     if abs(final[drift] - before[drift]) > DRIFT_V:
         raise RuntimeError(f"not settled after the ramp, {drift} still moves {final[drift] - before[drift]:.3g} V in the last microsecond")
     return final
@@ -151,7 +151,7 @@ def nodeset(voltages, per_line=6):
     return [(".nodeset " if k == 0 else "+ ") + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
 
 
-def loop_bench(stem, cell, base, emitter=None):
+def loop_bench(stem, cell, base, emitter=None, towards=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -162,7 +162,7 @@ def loop_bench(stem, cell, base, emitter=None):
     netlist = subcircuits(text)
     own = ROOT / "circuit" / f"{cell}.spice"
     schematic = subcircuits("\n".join(schematic_text(path) for path in [ROOT / path for path in PARENTS] + [own] if path.exists()))
-    owner, net, device = find_break(netlist, schematic, cell, base, emitter)
+    owner, net, device = find_break(netlist, schematic, cell, base, emitter, towards)
     whole = {**schematic, **netlist}
     found = paths(whole, TOP, owner)
     if len(found) != 1:
@@ -172,8 +172,8 @@ def loop_bench(stem, cell, base, emitter=None):
     (folder / f"{stem}_parents.spice").write_text(parent_text(whole, netlist))
     includes = [header, f"{stem}_cells.spice", f"{stem}_parents.spice", ROOT / FIXTURE]
 
-    settled = settle(folder, stem, includes, vdd)
     floating = floating_nets(text)
+    settled = settle(folder, stem, includes, vdd, floating)
     judged = {node: value for node, value in settled.items() if node.split(".")[-1] not in floating}
 
     # the plain newton start, then gmin stepping alone, then klu
@@ -199,14 +199,14 @@ def loop_bench(stem, cell, base, emitter=None):
     print(f"pm_deg = {margin:.2f}")
 
 
-def main(stem, cell, base, emitter=None):
+def main(stem, cell, base, emitter=None, towards=None):
     try:
-        loop_bench(stem, cell, base, emitter)
+        loop_bench(stem, cell, base, emitter, towards)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"{stem}: {error}", file=sys.stderr)
         sys.exit(1)
 
 
 if __name__ == "__main__":
-    # the vbias follower of ptat_bias
-    main("loop", "ptat_bias", "fb", "vbias")
+    # every path out of fb in ptat_bias: the vbias and vtail followers and the cascode divider
+    main("loop", "ptat_bias", "fb", towards=("vk",))

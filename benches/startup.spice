@@ -3,8 +3,8 @@
 .include ../circuit/bolsplit.spice
 
 .param tramp=10u
-* gear rides through most self-heating stalls of the hbt model on the ramps
-.option method=gear
+* gear and the tighter tolerance ride through the self-heating stalls of the hbt model on the ramps
+.option method=gear reltol=1e-4
 vsup vcc 0 pwl 0 0 {tramp} {vdd}
 rin rfin 0 50
 rem emitter 0 0.4
@@ -14,10 +14,13 @@ con outn 0 150f
 
 .control
 set num_threads=1
-let tstop = @vsup[pwl][2] + 60u
-let tmax = tstop/20000
+let ramp_end = @vsup[pwl][2]
+let tstop = ramp_end + 60u
+* step limit of a 3000th of the run
+let tmax = tstop/3000
 tran 1n $&tstop 0 $&tmax
 let icc = -i(vsup)
 wrdata startup.txt icc
+print ramp_end > ramp.txt
 .endc
 .end

@@ -75,8 +75,10 @@ def flat_name(cells, host, path, net):
     return net
 
 
-def find_break(netlist, schematic, cell, base, emitter=None):
-    # the npn13g2 whose base is the break net, in the cell itself or in a flat parent that holds it
+def find_break(netlist, schematic, cell, base, emitter=None, towards=None):
+    # the npn13g2 whose base is the break net, in the cell itself or in a flat parent that holds it.
+    # with towards, the whole fan-out of the net: every npn13g2 base on it, and every rppd from it
+    # to one of the towards nets
     if cell in netlist:
         owner, nets = cell, (base, emitter)
     else:
@@ -88,6 +90,8 @@ def find_break(netlist, schematic, cell, base, emitter=None):
     ports, body = netlist[owner]
     if nets[0] in ports:
         raise ValueError(f"the break net {nets[0]} is a port of {owner}")
+    if towards is not None:
+        return owner, nets[0], fan_out(body, nets[0], towards)
     found = []
     for index, line in enumerate(body):
         call = instance(line)
@@ -99,6 +103,25 @@ def find_break(netlist, schematic, cell, base, emitter=None):
     return owner, nets[0], found[0]
 
 
+def fan_out(body, net, towards):
+    # (line, word) of each receiving terminal on net
+    found, resistors = [], 0
+    for index, line in enumerate(body):
+        call = instance(line)
+        if call is None:
+            continue
+        _, nodes, kind = call
+        if kind == "npn13g2" and len(nodes) >= 3 and nodes[1] == net:
+            found.append((index, 2))
+        elif kind == "rppd" and len(nodes) >= 2 and net in nodes[:2] and set(nodes[:2]) - {net} <= set(towards) and nodes[0] != nodes[1]:
+            found.append((index, 1 + nodes[:2].index(net)))
+            resistors += 1
+    if not found or resistors != len(towards):
+        raise ValueError(f"expected npn13G2 bases and one rppd to each of {', '.join(towards)} on {net}, "
+                         f"found {len(found) - resistors} bases and {resistors} rppd")
+    return found
+
+
 def probe(net):
     # vtian runs from the driving side (net) to the receiving base (net_tian),
     # itian injects into the driving side
@@ -107,7 +130,7 @@ def probe(net):
 
 
 def split_netlist(text, owner, net, device):
-    # the device's base moves to the receiving side of the probe, which closes the subcircuit
+    # the device's base, or each listed terminal, moves to the receiving side of the probe
     out, name, index = [], None, 0
     for line in joined_lines(text):
         words = line.lower().split()
@@ -118,8 +141,9 @@ def split_netlist(text, owner, net, device):
                 out += probe(net)
             name = None
         elif name and words and not words[0].startswith("*"):
-            if name == owner and index == device:
-                words[2] = f"{net}_tian"
+            terminals = [(device, 2)] if isinstance(device, int) else device
+            for place in (position for row, position in terminals if name == owner and row == index):
+                words[place] = f"{net}_tian"
                 line = " ".join(words)
             index += 1
         out.append(line)

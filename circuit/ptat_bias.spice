@@ -3,7 +3,7 @@
 * replica line
 * the replica base resistor scales 160k by the 305 uA of collector current on rep,
 * so rep sits one core-unit base drop below vbias at any current gain
-xrba vbias rep gnd rppd w=2u l=514.34u
+xrba vbias rep gnd rppd w=2u l=507.17u
 
 * side a, 32 core units at 1/16 density
 * 10.24k per unit is 16 x 64 ohm plus the offset that adds vt*ln(16) back
@@ -116,9 +116,10 @@ xrla vcc ca gnd rppd w=10u l=149.14u
 xrlb vcc cb gnd rppd w=1u l=968.91u
 * matches the source resistance seen by both comparator inputs
 xrcomp ca ia gnd rppd w=0.5u l=482.19u
-* cascode bases about 0.2 v below fb
+* cascode bases about 0.2 v below fb, headroom guard at 0.71 fb
 xrk fb vk gnd rppd w=0.5u l=295.11u
-xrg vk gnd gnd rppd w=0.5u l=2559.72u
+xrr vk vr gnd rppd w=0.5u l=531.42u
+xrg vr gnd gnd rppd w=0.5u l=2028.03u
 
 * comparator
 xq3_1 n3 ia e1 gnd npn13G2 Nx=1
@@ -137,25 +138,52 @@ xq3_7 n3 ia e1 gnd npn13G2 Nx=1
 xq4_7 n1 cb e1 gnd npn13G2 Nx=1
 xq3_8 n3 ia e1 gnd npn13G2 Nx=1
 xq4_8 n1 cb e1 gnd npn13G2 Nx=1
+* 249k at half the tail drops what the loads drop, so the collectors sit near the bases
 xrc3 vcc n3 gnd rppd w=0.5u l=490.06u
 xrc4 vcc n1 gnd rppd w=0.5u l=490.06u
+* tail of one side-a unit
 xqt1 e1 rep et1 gnd npn13G2 Nx=1
 xret1 et1 gnd gnd rppd w=1u l=39.58u
+
+* headroom guard
+* below about 2.2 v at 85 c and 1.95 v at -40 c, ca falls to vr and xqg1 steers the tail
+* to the lowering side, so the cell holds ca there and fails low while the comparator still
+* has room. without the 20k this inner loop oscillated at 1.6 to 1.8 v.
+xqg1 n1 vr eg gnd npn13G2 Nx=1
+xreg eg e1 gnd rppd w=0.5u l=39.11u
 
 * shunt stage on fb
 * q5r compares against a half-tail replica of the balanced comparator output
 xq5 fb n3 e2 gnd npn13G2 Nx=1
 xq5r c5 nr e2 gnd npn13G2 Nx=1
+* half-tail unit into the comparator's 249k
 xrcr vcc nr gnd rppd w=0.5u l=490.06u
 xqrd nr nr rd gnd npn13G2 Nx=1
 xqr rd rep er gnd npn13G2 Nx=1
 xrer er gnd gnd rppd w=1u l=97.42u
 xq5d vcc vcc c5 gnd npn13G2 Nx=1
-xr2 e2 gnd gnd rppd w=0.5u l=98.19u
-xrp vcc fb gnd rppd w=0.5u l=186.80u
-* miller capacitor with nulling resistor
+* 33k tail sinks more than xrp feeds at 2.25 v, so fb is held down while the supply ramps
+xr2 e2 gnd gnd rppd w=0.5u l=64.71u
+* 65k keeps fb clear of the supply down to 1.8 v at -40 c, where 95k let the cell oscillate
+xrp vcc fb gnd rppd w=0.5u l=127.72u
+
+* compensation
+* 7.5 pf miller and 20 pf from fb to ground. the ground capacitor keeps a fast supply
+* edge from dragging fb up through xrp. a larger miller capacitor needs more comparator
+* current to follow a supply ramp, and the 10 us ramps overshoot.
+xcm fz n3 cap_cmim w=70.71u l=70.71u
+* nulling resistor, not critical: 100 ohm to 5k moves the margin by under 7 deg
 xrz fb fz gnd rppd w=1u l=1.67u
-xcm fz n3 cap_cmim w=115.47u l=115.47u
+xcfb fb gnd cap_cmim w=115.47u l=115.47u
+
+* anti-windup clamp
+* na sits one small-current vbe above nr, so xqaw holds n3 within about 0.2 v of nr.
+* without it the comparator winds n3 down while fb is short of room on a slow start, and
+* the miller capacitor kicks fb up when n3 recovers. na rises to vcc while the cell is off,
+* which leaves the start-up free to pull n3 down.
+xrx vcc na gnd rppd w=0.5u l=2953.57u
+xqna na na nr gnd npn13G2 Nx=1
+xqaw vcc na n3 gnd npn13G2 Nx=1
 
 * vbias follower
 xqdf vcc vcc cf gnd npn13G2 Nx=1
@@ -168,11 +196,12 @@ xqsf3 vbias rep esf3 gnd npn13G2 Nx=1
 xresf3 esf3 gnd gnd rppd w=1u l=39.58u
 xqsf4 vbias rep esf4 gnd npn13G2 Nx=1
 xresf4 esf4 gnd gnd rppd w=1u l=39.58u
+* 3 pf, rf ground on the shared base line. 10 pf costs about 10 deg of margin at fast_cold
 xcb vbias gnd cap_cmim w=44.72u l=44.72u
 
 * vtail follower
 * eight units at about 1/32 of the density of xqf add vt*ln(32), near 92 mv at 27 c.
-* the 4:1 sink ratio follows the 62:16 ratio of base-current loads, so beta drops out
+* the 4:1 sink ratio follows the 65:16 ratio of base-current loads, so beta drops out
 xqdt vcc vcc ct gnd npn13G2 Nx=1
 xqtt1 ct fb vtail gnd npn13G2 Nx=1
 xqtt2 ct fb vtail gnd npn13G2 Nx=1
@@ -184,11 +213,12 @@ xqtt7 ct fb vtail gnd npn13G2 Nx=1
 xqtt8 ct fb vtail gnd npn13G2 Nx=1
 xqvt1 vtail rep evt1 gnd npn13G2 Nx=1
 xrevt1 evt1 gnd gnd rppd w=1u l=39.58u
+* 2 pf, keeps one tail's base ripple off the other
 xct vtail gnd cap_cmim w=36.51u l=36.51u
 
 * start-up
-* the stack runs at 0.35 uA a unit, so xqst leaks below a nanoampere once vbias is up
-xrd vcc s gnd rppd w=0.5u l=1230.49u
+* 200k runs the stack at about 1.5 ua a unit at 2.5 v, which starts the cell from 1.8 v at -40 c
+xrd vcc s gnd rppd w=0.5u l=393.57u
 xqs1 s s s1 gnd npn13G2 Nx=1
 xqs2 s s s1 gnd npn13G2 Nx=1
 xqs3 s s s1 gnd npn13G2 Nx=1

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from bolsplit.spice import parse_number
-from bolsplit.startup import read_startup, settle
+from bolsplit.startup import overshoot, read_ramp, read_startup, settle
 from helpers import figures, module, write_wrdata
 
 TRAMP = 10e-6
@@ -74,6 +74,7 @@ def test_command_line(tmp_path):
     found = figures(result.stdout)
     assert found["settle_us"][0] == pytest.approx(25, abs=0.5)
     assert found["icc_ma"][0] == pytest.approx(10, rel=0.03)
+    assert found["overshoot"][0] == pytest.approx(1.0)
     result = module("startup", tmp_path, "--tramp", "100n")
     assert figures(result.stdout)["settle_us"][0] == pytest.approx(34.9, abs=0.5)
 
@@ -103,3 +104,81 @@ def test_garbled_file(tmp_path, change):
     (tmp_path / "startup.txt").write_text(change((tmp_path / "startup.txt").read_text()))
     with pytest.raises(ValueError):
         read_startup(tmp_path / "startup.txt")
+
+
+def bump(height, centre, width=1e-6):
+    # a triangle of the given relative height on 10 mA, centred at centre after the end of the ramp
+    return lambda t: 10e-3 * (1 + height * np.clip(1 - np.abs(t - centre) / width, 0, None))
+
+
+@pytest.mark.parametrize("height, centre", [(0.5, 5e-6), (0.3, -3e-6), (0.25, 0.2e-6)])
+def test_overshoot_known_peak(height, centre):
+    # after the end of the ramp, before it, and astride it
+    assert overshoot(*waveform(bump(height, centre)), TRAMP) == pytest.approx(1 + height, rel=1e-3)
+
+
+def test_overshoot_both_orders():
+    # the higher of two peaks counts, whichever comes first
+    first = waveform(lambda t: bump(0.4, -2e-6)(t) + bump(0.1, 8e-6)(t) - 10e-3)
+    second = waveform(lambda t: bump(0.1, -2e-6)(t) + bump(0.4, 8e-6)(t) - 10e-3)
+    assert overshoot(*first, TRAMP) == pytest.approx(1.4, rel=1e-3)
+    assert overshoot(*second, TRAMP) == pytest.approx(1.4, rel=1e-3)
+
+
+def test_overshoot_of_a_monotonic_start():
+    assert overshoot(*waveform(lambda t: 10e-3 * np.clip(1 + t / 5e-6, 0, 1)), TRAMP) == pytest.approx(1.0)
+
+
+def test_overshoot_of_an_undershoot():
+    assert overshoot(*waveform(bump(-0.5, 5e-6)), TRAMP) == pytest.approx(1.0)
+
+
+def test_overshoot_after_the_final_instant():
+    # a peak later than the final value's instant is not part of the start-up
+    assert overshoot(*waveform(bump(0.5, 55e-6)), TRAMP) == pytest.approx(1.0)
+
+
+def test_overshoot_ramp_times():
+    for tramp in (100e-9, 10e-6, 1e-3):
+        assert overshoot(*waveform(bump(0.2, 2e-6), tramp=tramp), tramp) == pytest.approx(1.2, rel=1e-3)
+
+
+def test_overshoot_truncated_run():
+    with pytest.raises(ValueError):
+        overshoot(*waveform(bump(0.5, 5e-6), stop=45e-6), TRAMP)
+
+
+@pytest.mark.parametrize("level", [0.0, -1e-3])
+def test_overshoot_without_a_final_current(level):
+    with pytest.raises(ValueError):
+        overshoot(*waveform(lambda t: np.full_like(t, level)), TRAMP)
+
+
+def test_ramp_from_the_deck(tmp_path):
+    write_wrdata(tmp_path / "startup.txt", waveform(bump(0.5, 5e-6)))
+    (tmp_path / "ramp.txt").write_text("ramp_end = 1.0000000000e-05\n")
+    assert read_ramp(tmp_path / "ramp.txt") == pytest.approx(10e-6)
+    result = module("startup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["overshoot"][0] == pytest.approx(1.5, rel=1e-3)
+    assert found["settle_us"][0] == pytest.approx(6, abs=0.05)
+
+
+def test_ramp_disagrees_with_the_deck(tmp_path):
+    write_wrdata(tmp_path / "startup.txt", waveform(bump(0.5, 5e-6)))
+    (tmp_path / "ramp.txt").write_text("ramp_end = 1.0000000000e-05\n")
+    result = module("startup", tmp_path, "--tramp", "100n")
+    assert result.returncode != 0
+    assert "overshoot" not in result.stdout
+
+
+@pytest.mark.parametrize("text", ["", "ramp_end = \n", "ramp_end = ten\n", "ramp_end = 1e-5\nramp_end = 1e-5\n"])
+def test_garbled_ramp(tmp_path, text):
+    (tmp_path / "ramp.txt").write_text(text)
+    with pytest.raises(ValueError):
+        read_ramp(tmp_path / "ramp.txt")
+    write_wrdata(tmp_path / "startup.txt", waveform(bump(0.5, 5e-6)))
+    result = module("startup", tmp_path)
+    assert result.returncode != 0
+    assert "overshoot" not in result.stdout

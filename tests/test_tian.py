@@ -253,3 +253,28 @@ def test_cell_neither_there_nor_flattened():
         find_break(flat, {}, "mirror", "c1r")
     with pytest.raises(ValueError, match="no subcircuit ptat"):
         find_break(flat, mirror_cells(), "ptat", "fb")
+
+
+def test_fan_out_of_a_node():
+    cells = mirror_cells()
+    owner, net, terminals = find_break(cells, {}, "followers", "fb", towards=("vk",))
+    body = cells[owner][1]
+    assert (owner, net) == ("followers", "fb")
+    assert sorted((body[row].split()[0], place) for row, place in terminals) == [("xqf", 2), ("xqt", 2), ("xrk", 1)]
+
+
+def test_split_moves_the_whole_fan_out():
+    text = (CASES / "tian_mirror.spice").read_text()
+    split = subcircuits(split_netlist(text, *find_break(mirror_cells(), {}, "followers", "fb", towards=("vk",))))
+    body = [line.lower() for line in split["followers"][1]]
+    assert "xrp vcc fb gnd rppd w=0.5u l=186.8u" in body
+    assert "xqf vcc fb_tian vbias gnd npn13g2 nx=1" in body
+    assert "xqt vcc fb_tian vtail gnd npn13g2 nx=1" in body
+    assert "xrk fb_tian vk gnd rppd w=0.5u l=295.11u" in body
+    assert body[-2:] == ["vtian fb_tian fb dc 0 ac 1", "itian 0 fb dc 0 ac 0"]
+
+
+@pytest.mark.parametrize("towards", [("vbias",), ("vk", "vtail")])
+def test_fan_out_without_its_resistor(towards):
+    with pytest.raises(ValueError, match="expected npn13G2 bases"):
+        find_break(mirror_cells(), {}, "followers", "fb", towards=towards)

@@ -21,4 +21,6 @@ xm vbias vcasc vcc gnd mirror
 xrp vcc fb gnd rppd w=0.5u l=186.8u
 xqf vcc fb vbias gnd npn13G2 Nx=1
 xqt vcc fb vtail gnd npn13G2 Nx=1
+xrk fb vk gnd rppd w=0.5u l=295.11u
+xrg vk gnd gnd rppd w=0.5u l=2559.72u
 .ends followers
