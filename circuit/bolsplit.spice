@@ -4,5 +4,6 @@ xbias vbias vtail vcc gnd ptat_bias
 xbuf colp coln outp outn vtail vcc gnd ef_buffer
 
 * supply decoupling
+* 9.6 pf rf ground for vcc, resonant with the 1 nh supply bond near 1.6 ghz, below the band
 xcdec vcc gnd cap_cmim w=80u l=80u
 .ends bolsplit

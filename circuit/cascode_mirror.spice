@@ -15,8 +15,8 @@ xre2r e2r c1r gnd rppd w=1u l=4.53u
 * so node b sits where the replica's base does
 * folded in 30 stripes
 xrbr vcasc br gnd rppd w=0.5u l=40.245u b=29
-* 0.3 pf across xrbr, so br follows vcasc above a few hundred khz; without it the
-* base pole of the 624k feed puts a doublet near the regulator's crossover
+* 0.3 pf across xrbr keeps br on vcasc above a few hundred khz. the base pole of the
+* 624k feed otherwise puts a doublet near the regulator's crossover
 xcbr br vcasc cap_cmim w=14u l=14u
 
 * shunt regulator holds c1r one vbe up, a diode keeps its vce low

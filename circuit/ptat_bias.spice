@@ -168,11 +168,12 @@ xr2 e2 gnd gnd rppd w=0.5u l=64.71u
 xrp vcc fb gnd rppd w=0.5u l=127.72u
 
 * compensation
-* 7.5 pf miller and 20 pf from fb to ground. the ground capacitor keeps a fast supply
+* 5 pf miller and 20 pf from fb to ground. the ground capacitor keeps a fast supply
 * edge from dragging fb up through xrp. a larger miller capacitor needs more comparator
-* current to follow a supply ramp, and the 10 us ramps overshoot.
-xcm fz n3 cap_cmim w=70.71u l=70.71u
-* nulling resistor, not critical: 100 ohm to 5k moves the margin by under 7 deg
+* current to follow a supply ramp: 7.5 pf overshot by 24 % on the 10 us ramp at 2.75 v
+* and 85 c, and at the hbt bcs crossing at -40 c.
+xcm fz n3 cap_cmim w=57.74u l=57.74u
+* nulling resistor, not critical. 100 ohm to 5k moves the margin by under 7 deg
 xrz fb fz gnd rppd w=1u l=1.67u
 xcfb fb gnd cap_cmim w=115.47u l=115.47u
 

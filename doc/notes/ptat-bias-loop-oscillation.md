@@ -6,4 +6,4 @@ The loop gain from Tian's probe showed the cause. The uncompensated comparator o
 
 The second stage was made single-ended. The base of `xq5r` now sits on `nr`, a replica of the balanced comparator output made from a half-tail unit on the replica line, and the Miller capacitor on `n3` carries a 500 ohm nulling resistor. The vbias capacitor was set to 3 pF. The phase margin is now 59 to 129 degrees over the five corners.
 
-The compensation was changed again for the supply ramps (7.5 pF Miller, 20 pF from fb to ground), see the note on ramp overshoot.
+The compensation was changed again for the supply ramps (5 pF Miller, 20 pF from fb to ground), see the note on ramp overshoot.

@@ -11,7 +11,7 @@ On the 100 ns ramp fb had no capacitance to ground. xrp dragged it up with the s
 | Device | Before | Now | Reason |
 |---|---|---|---|
 | xcfb, fb to ground | none | 20 pF | holds fb against a fast supply edge |
-| xcm, Miller | 20 pF | 7.5 pF | less comparator current to follow a ramp |
+| xcm, Miller | 20 pF | 5 pF (7.5 pF first) | less comparator current to follow a ramp |
 | xr2, shunt tail | 50 kohm | 33 kohm | sinks more than xrp feeds at 2.25 V |
 
 With the 20 pF on fb the loop no longer relies on the Miller capacitor alone, and its phase margin went up. The first loop bench (cell with approximate loads) read 65 to 82 deg over the five corners, against 59 to 129 deg before. The stronger shunt stage raised the supply at which the cell starts at -40 C to 2.09 V, so xrd went from 625 kohm to 200 kohm, which runs the start-up stack at about 1.5 uA a unit. With xrp at 65 kohm the cell now starts from 1.77 V at slow (DC sweep of the cell alone).
@@ -30,3 +30,5 @@ With the 20 pF on fb the loop no longer relies on the Miller capacitor alone, an
 | skew_hot | 1.0091 | 1.0756 | 1.0006 |
 
 The 10 us ramp stays the largest case, because the comparator still has to carry the Miller current while the supply rises. A smaller Miller capacitor (5 pF) lowered it to 1.09 at fast_cold in scratch runs but cost up to 12 deg of margin (slow_hot).
+
+The crossing runs (see the note on the crossings) found the 10 us ramp at 1.237 with 7.5 pF at typical process, 2.75 V and 85 C, and 1.236 at hbt bcs against res and cap wcs at 2.75 V and -40 C, over the project's limit of 1.2. The Miller capacitor is now 5 pF. The same four worst crossings then read 1.07 to 1.14 on the 10 us ramp, and the bias loop bench (the fan-out of fb broken, whole amplifier with lna_core extracted) read 58 to 78 deg over the six corners of the configuration (`signoff sim` with `--out` in build/).
