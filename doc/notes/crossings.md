@@ -20,7 +20,7 @@ The commands, from the project's root after `make layout`:
     signoff sim tools/crossings.toml loop --corner CORNERS --samples 0 -j 5 --out build/x_lp
     signoff sim tools/crossings.toml dc --corner hbt_bcs_cold --samples 30 -j 5 --out build/x_vce
 
-with CORNERS the ten names above, separated by commas. The first run, about 61 CPU-minutes, missed one row: the start-up overshoot on the 10 us ramp read 1.237 at tt_hot_high and 1.236 at hbt_bcs_cold, over the project's limit of 1.2 (see the note on the ramp overshoot). The Miller capacitor of ptat_bias went from 7.5 to 5 pF, and the start-up and loop benches were run again. The table takes start-up and the bias loop from those second runs and the rest from the first, which the change does not touch (it moves no DC level and acts only inside the bias loop).
+with CORNERS the ten names above, separated by commas. The first run, about 61 CPU-minutes, missed one row: the start-up overshoot on the 10 us ramp read 1.237 at tt_hot_high and 1.236 at hbt_bcs_cold, over the project's limit of 1.2 (see the note on the ramp overshoot). The Miller capacitor of ptat_bias went from 7.5 to 5 pF, and the start-up and loop benches were run again. The table takes start-up and the bias loop from those second runs and the rest from the first, made with 7.5 pF. The change moves no DC level, and the other benches were not run again at the crossings.
 
 | Corner | Gain, lowest (dB) | NF, highest (dB) | S11, highest (dB) | Imbalance (dB) | Phase, lowest (deg) | VCE, highest (V) | Offset (mV) | K, lowest | Bias loop (deg) | Mirror loop (deg) | Start-up settling (us) | Start-up overshoot |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
