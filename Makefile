@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# the python that carries the klayout module, for the layout script
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= typ
 TEMP ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
