@@ -18,38 +18,51 @@ bolsplit is a 2.44 GHz low-noise amplifier for a WLAN receiver on IHP SG13G2. It
                               ground
 ```
 
-## Results at the typical corner
+## Layout
 
-Figures from the schematic with estimated wire loads, in the package and into the mixer load described under Ports. Every figure but IIP3 comes from one run of `signoff run signoff/bolsplit.toml` (benches named in the last column), on the netlists as they are committed. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V) and fast_cold (-40 C, 2.75 V).
+lna_core (bcd_core with cascode_mirror and C0) is drawn by `make layout`, a KLayout script on the kit's PCells (`layout/lna_core.py`), which writes `build/layout/lna_core.gds` and the picture below. Q1, Q3 and the mirror's replica unit share one interleaved array with dummies at its row ends, and Q2, RE2 and C2 mirror Q4, RE4 and C4 about the axis, on which node B lies. The core measures 312.0 by 200.9 um (62,681 um2). ptat_bias and ef_buffer are not drawn yet and are simulated from their schematics.
 
-| Figure | Typical | Worst corner | Limit | Bench |
-|---|---|---|---|---|
-| Differential gain (dB) | 20.8 | 20.2 (slow_hot) | at least 14 | ac |
-| Noise figure, 290 K source (dB) | 2.40 | 3.33 (slow_hot) | at most 4.0 (3.0 at typical, stretch) | noise |
-| S11 (dB) | -15.6 | -12.7 (slow) | at most -8 | ac |
-| Amplitude imbalance (dB) | 0.03 | 0.13 (slow_hot) | at most 1.0 | ac |
-| Amplitude imbalance, 30 mismatch samples (dB) | 0.47 worst | | at most 1.0 | ac |
-| Phase difference (deg) | 177.7 | 176.7 (fast_cold) | 180 plus or minus 10 | ac |
-| Phase difference, 30 mismatch samples (deg) | 176.9 worst | | 180 plus or minus 10 | ac |
-| Supply power at 2.5 V (mW) | 25.1 | | at most 30 | dc |
-| Highest VCE of any npn13G2 at 2.75 V (V) | 1.26 | 1.37 (fast_cold) | at most 1.5 | dc |
-| Q1, Q3 and buffer tail currents (mA) | 3.89, 3.22, 1.00 | | | dc |
-| Lowest Rollett K, 0.1 to 20 GHz | 1500 | 1030 (fast) | at least 1 | sparam |
-| Gain of a -40 dBm tone in a transient (dB) | 20.9 | 20.3 (slow_hot) | at least 14 | tran |
-| Bias loop phase margin (deg) | 88 | 59 (fast_cold) | at least 45 | loop |
-| Cascode mirror loop phase margin (deg) | 76 | 71 (fast_cold) | at least 45 (project row) | mirror_loop |
-| Start-up settling after the ramp (us) | 1.8 | 4.6 (slow_hot, 100 ns ramp) | at most 20 | startup |
-| Supply rejection at 2.44 GHz (dB) | 24.8 | 23.8 (slow_hot) | at least 20 (stretch) | psrr |
-| IIP3 (dBm) | -4.0 | -6.5 (slow, the only other corner run) | at least -12, from the model | two-tone run by hand, see below |
+![lna_core, drawn by make layout](doc/lna_core_layout.png)
 
-The start-up bench stops in two of its fifteen runs (the 1 ms ramp at slow_hot and fast), which the pending list records. IIP3 is judged on the behavioural model, which is not built yet. The figures in the last row come from one transistor two-tone of the whole amplifier (`signoff sim tools/twotone.toml twotone --corner CORNER --samples 0`, 2.432 and 2.448 GHz at -30 dBm a tone), recorded in `doc/notes/two-tone-first-run.md`.
+## Results
+
+Every figure but IIP3 comes from one run of `signoff run signoff/bolsplit.toml` in `.ci/run` on a fresh clone, on the circuits and layout as they are committed, with lna_core extracted from its layout and ptat_bias and ef_buffer from their schematics, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
+
+| Figure | Typical | Worst corner | Limit | Bench | Source |
+|---|---|---|---|---|---|
+| Differential gain (dB) | 22.0 | 21.3 (skew_hot) | at least 14 | ac | extracted core |
+| Noise figure, 290 K source (dB) | 1.82 | 2.50 (slow_hot) | at most 4.0 (3.0 at typical, stretch) | noise | extracted core |
+| S11 (dB) | -14.2 | -12.3 (fast_cold) | at most -8 | ac | extracted core |
+| Amplitude imbalance (dB) | 0.04 | 0.13 (skew_hot) | at most 1.0 | ac | extracted core |
+| Amplitude imbalance, 30 mismatch samples (dB) | 0.31 worst | 0.40 worst (skew_hot) | at most 1.0 | ac | extracted core |
+| Phase difference (deg) | 175.8 | 174.6 (fast_cold) | 180 plus or minus 10 | ac | extracted core |
+| Phase difference, 30 mismatch samples (deg) | 175.0 worst | 174.2 worst (skew_hot) | 180 plus or minus 10 | ac | extracted core |
+| Supply power at 2.5 V (mW) | 26.6 | | at most 30 | dc | extracted core |
+| Highest VCE of any npn13G2 at 2.75 V (V) | 1.22 | 1.36 (slow) | at most 1.5 | dc | extracted core |
+| Highest VCE at 2.75 V, 30 mismatch samples (V) | 1.24 worst | | at most 1.5 (project row) | dc | extracted core |
+| Q1, Q3 and buffer tail currents (mA) | 3.85, 3.85, 1.00 | | | dc | extracted core |
+| Q1 current spread over 30 mismatch samples, sigma over mean | 1.7 % | | at most 3 % (project row) | dc | extracted core |
+| Output DC offset, outp less outn (mV) | 0.10 | 0.64 (fast) | within 5 (project row) | dc | extracted core |
+| Lowest Rollett K, 0.1 to 20 GHz | 370 | 246 (fast) | at least 1 | sparam | extracted core |
+| Gain of a -40 dBm tone in a transient (dB) | 22.1 | 21.3 (skew_hot) | at least 14 | tran | extracted core |
+| Bias loop phase margin (deg) | 65 | 58 (fast) | at least 45 | loop | extracted core |
+| Cascode mirror loop phase margin (deg) | 100 | 94 (fast_cold) | at least 45 (project row) | mirror_loop | extracted core |
+| Start-up settling after the ramp (us) | 2.8 | 6.0 (slow, 100 ns ramp) | at most 20 | startup | extracted core |
+| Supply current after the ramp (mA) | 10.4 | 7.2 (slow, 100 ns ramp) | at least 2 | startup | extracted core |
+| Supply current overshoot during a ramp | 1.09 | 1.10 (slow, 10 us ramp) | at most 1.2 (project row) | startup | extracted core |
+| Supply rejection at 2.44 GHz (dB) | 20.4 | 19.5 (slow_hot) | at least 20 (stretch) | psrr | extracted core |
+| Core area (um2) | 62,681 | | reported | lvs | layout |
+| IIP3 (dBm) | | -7.5 (slow, the only corner run) | at least -12, from the model | two-tone run by hand | extracted core |
+
+The supply rejection misses its stretch goal at slow_hot (19.5 dB) and at slow; the row gates nothing. IIP3 is judged on the behavioural model, which is not built yet, so the rows iip3 and model_gain stand on the pending list. The figure in the last row comes from one transistor two-tone of the whole amplifier with lna_core extracted, `signoff sim tools/twotone.toml twotone --corner slow --samples 0` (2.432 and 2.448 GHz at -30 dBm a tone). The first cut read -4.0 dBm at typ and -6.5 dBm at slow on the schematic (`doc/notes/two-tone-first-run.md`); the drawn core reads 1 dB lower at slow, with the longer L0 and the retuned input. `signoff run signoff/lna_core.toml` holds the gain of the whole amplifier with lna_core extracted at the five locked corners, and the core's DRC and LVS, and ends in SIGNOFF PASS.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=slow TEMP=85` | runs every bench at one corner (CORNER defaults to typ, TEMP to the corner's own) and prints a table of figures |
-| `make test` | runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make sim CORNER=slow TEMP=85` | runs every bench at one corner (CORNER defaults to typ, TEMP to the corner's own) and prints a table of figures (about 8 minutes, one bench at a time) |
+| `make test` | draws the core, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (about 18 minutes on 8 cores) |
+| `make layout` | draws lna_core into `build/layout/lna_core.gds` and `doc/lna_core_layout.png` |
 | `make tables` | sweeps npn13G2 for gm/IC, fT and minimum noise figure against current density, into `doc/npn13g2_tables.md` and `.png` |
 
 Both `make sim` and `make test` install the Python packages of `requirements.txt` on first use, into the `python3` that signoff's post scripts also run.
@@ -60,11 +73,11 @@ Both `make sim` and `make test` install the Python packages of `requirements.txt
 |---|---|---|
 | rfin | RF input | input pad, reached from the 50-ohm source through L0 |
 | emitter | RF ground | emitter pad of Q1, down-bonded to the package ground through L1 |
-| outp, outn | RF output | balanced output into the mixer input (150 fF and 1 kohm a side), DC about 1.45 V below vcc |
+| outp, outn | RF output | balanced output into the mixer input (150 fF and 1 kohm a side). At idle the common mode is 1.07 V at typ (0.71 to 1.41 V over the corners) and the offset between the two is under 1 mV (dc bench, cm_v and offset_mv) |
 | vcc | supply | 2.25 to 2.75 V, through one supply bondwire |
 | gnd | ground | chip ground, two ground down-bonds |
 
-The datasheet conditions are L0 = 2.3 nH and L1 = 0.75 nH, each with the series resistance of Q = 30 at 2.44 GHz, 100 fF on each pad, a supply bondwire of 1 nH and two ground down-bonds of 0.3 nH. The fixture is `benches/package.spice`. The 1 kohm of the mixer load is AC-coupled there, since the mixer's bases draw no DC from the buffer, and it is noiseless, since its noise belongs to the mixer.
+The datasheet conditions are L0 = 2.9 nH and L1 = 0.75 nH, each with the series resistance of Q = 30 at 2.44 GHz, 100 fF on each pad, a supply bondwire of 1 nH and two ground down-bonds of 0.3 nH. The fixture is `benches/package.spice`. The 1 kohm of the mixer load is AC-coupled there, since the mixer's bases draw no DC from the buffer, and it is noiseless, since its noise belongs to the mixer.
 
 ## Blocks
 
@@ -74,7 +87,7 @@ The datasheet conditions are L0 = 2.3 nH and L1 = 0.75 nH, each with the series 
 | cascode_mirror | vbias vcasc vcc gnd | `circuit/cascode_mirror.spice` |
 | ptat_bias | vbias vtail vcc gnd | `circuit/ptat_bias.spice` |
 | ef_buffer | inp inn outp outn vtail vcc gnd | `circuit/ef_buffer.spice` |
-| lna_core | rfin emitter colp coln vbias vcc gnd | `circuit/lna_core.spice` |
+| lna_core | rfin emitter colp coln vbias vcc gnd | `circuit/lna_core.spice`, drawn by `layout/lna_core.py` |
 | bolsplit | rfin emitter outp outn vcc gnd | `circuit/bolsplit.spice` |
 
 ## Tools
@@ -83,7 +96,8 @@ The datasheet conditions are L0 = 2.3 nH and L1 = 0.75 nH, each with the series 
 |---|---|
 | ngspice 45 | every simulation |
 | IHP SG13G2 PDK, under `$PDK_ROOT/ihp-sg13g2` | device models (npn13G2, rppd, cap_cmim) |
-| signoff | the project's sign-off: `signoff run signoff/bolsplit.toml` runs every bench at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. |
+| signoff | the project's sign-off: `signoff run signoff/bolsplit.toml` runs every bench at every corner and holds each figure to the specification, and `signoff run signoff/lna_core.toml` checks the drawn core (DRC, LVS and the gain with the core extracted). The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. |
+| KLayout, Magic and Netgen | the layout script (KLayout's Python module, `PYTHON_EXE`), and signoff's DRC, extraction and LVS |
 | Python 3 with the packages of `requirements.txt` | measurements in `bolsplit/`, tests, tables |
 
 ngspice ties any node named gnd to node 0, also inside a subcircuit. The IP's ground pin is called gnd and must stay apart from the package ground, so every run of the project sets `set no_auto_gnd` (the signoff configuration in `[spice] init`). A deck run by hand needs that line in its `.spiceinit`, or the chip ground is tied to the bench's ground.
