@@ -54,7 +54,7 @@ Every figure but IIP3 comes from one run of `signoff run signoff/bolsplit.toml` 
 | Core area (um2) | 62,681 | | reported | lvs | layout |
 | IIP3 (dBm) | | -7.5 (slow, the only corner run) | at least -12, from the model | two-tone run by hand | extracted core |
 
-The supply rejection misses its stretch goal at slow_hot (19.5 dB) and at slow; the row gates nothing. IIP3 is judged on the behavioural model, which is not built yet, so the rows iip3 and model_gain stand on the pending list. The figure in the last row comes from one transistor two-tone of the whole amplifier with lna_core extracted, `signoff sim tools/twotone.toml twotone --corner slow --samples 0` (2.432 and 2.448 GHz at -30 dBm a tone). The first cut read -4.0 dBm at typ and -6.5 dBm at slow on the schematic (`doc/notes/two-tone-first-run.md`); the drawn core reads 1 dB lower at slow, with the longer L0 and the retuned input. `signoff run signoff/lna_core.toml` holds the gain of the whole amplifier with lna_core extracted at the five locked corners, and the core's DRC and LVS, and ends in SIGNOFF PASS.
+The supply rejection misses its stretch goal at slow_hot (19.5 dB) and at slow (19.7 dB), from ground bounce injected through the input's wiring capacitance (`doc/notes/psrr-extracted-core.md`); the row gates nothing. IIP3 is judged on the behavioural model, which is not built yet, so the rows iip3 and model_gain stand on the pending list. The figure in the last row comes from one transistor two-tone of the whole amplifier with lna_core extracted, `signoff sim tools/twotone.toml twotone --corner slow --samples 0` (2.432 and 2.448 GHz at -30 dBm a tone). The first cut read -4.0 dBm at typ and -6.5 dBm at slow on the schematic (`doc/notes/two-tone-first-run.md`); the drawn core reads 1 dB lower at slow, with the longer L0 and the retuned input. `signoff run signoff/lna_core.toml` holds the gain of the whole amplifier with lna_core extracted at the five locked corners, and the core's DRC and LVS, and ends in SIGNOFF PASS.
 
 ## Use
 

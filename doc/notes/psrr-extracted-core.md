@@ -1,6 +1,6 @@
 # Supply rejection on the extracted core
 
-The psrr bench reads 25.0 dB at typ with lna_core from its schematic and 20.4 dB with lna_core extracted (`signoff sim signoff/bolsplit.toml psrr --corner typ --samples 0`, with and without `--schematic`). At slow and slow_hot the extracted core reads 19.6 and 19.5 dB, under the stretch goal of 20 dB; the row gates nothing.
+The psrr bench reads 25.0 dB at typ with lna_core from its schematic and 20.4 dB with lna_core extracted (`signoff sim signoff/bolsplit.toml psrr --corner typ --samples 0`, with and without `--schematic`). At slow and slow_hot the extracted core reads 19.7 and 19.5 dB, under the stretch goal of 20 dB; the row gates nothing.
 
 The layout adds no devices and no wire resistance, so the loss is in the wiring capacitance. Scratch copies of the extracted netlist, each given to `signoff sim` through `extracted` in a scratch configuration, all at typ:
 
