@@ -3,6 +3,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= typ
 TEMP ?=
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup tables sim test layout model datasheet twotone
@@ -26,9 +27,14 @@ test: setup layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-layout:
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.py
 	$(PYTHON_EXE) layout/lna_core.py
 
-model datasheet twotone:
+twotone: setup layout
+	$(PYTHON) tools/twotone.py --corner $(CORNER) -j $(JOBS)
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

@@ -1,4 +1,4 @@
-* bolsplit two-tone, -30 dbm a tone at 2.432 and 2.448 ghz
+* bolsplit two-tone at 2.432 and 2.448 ghz, ptone dbm of available power a tone
 .include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
@@ -6,9 +6,10 @@
 * the run starts from the operating point, so the bias needs no microseconds to settle;
 * its supply current is printed to be held against the dc bench's
 vsup supply 0 dc {vdd}
-* -30 dbm available from 50 ohm is 20 mv peak emf a tone
-vtone1 emf tone2 dc 0 sin 0 20m 2.432g 50n
-vtone2 tone2 0 dc 0 sin 0 20m 2.448g 50n
+* peak emf of ptone dbm available from 50 ohm, ptone set by the run
+.param vtone = {sqrt(0.4)*10**(ptone/20)}
+vtone1 emf tone2 dc 0 sin 0 {vtone} 2.432g 50n
+vtone2 tone2 0 dc 0 sin 0 {vtone} 2.448g 50n
 xsrc emf src rfsource
 xpkg src rfin emitter supply vcc gnd package
 xdut rfin emitter outp outn vcc gnd bolsplit
