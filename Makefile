@@ -19,7 +19,7 @@ tables: setup
 	$(PYTHON) tools/tables.py
 
 sim: setup
-	$(PYTHON) tools/sim.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+	$(PYTHON) tools/sim.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) -j $(JOBS)
 
 test: setup layout
 	$(PYTHON) -m pytest -q tests
