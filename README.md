@@ -18,6 +18,22 @@ bolsplit is a 2.44 GHz low-noise amplifier for a WLAN receiver on IHP SG13G2. It
                               ground
 ```
 
+## Set-up
+
+| Item | Check |
+|---|---|
+| ngspice 45 | `ngspice -v` prints ngspice-45 |
+| IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2` holds the ngspice models in `libs.tech/ngspice/models` and the compiled devices in `libs.tech/ngspice/osdi` |
+| signoff | on PATH, and `signoff help` prints its reference |
+| KLayout Python | `$PYTHON_EXE -c "import klayout.db"` succeeds (default `/opt/eda/bin/python3`) |
+| Python packages | `make setup` installs `requirements.txt` into `python3` |
+
+A figure that is not met yet stands as one line of `signoff/pending`, a key and its reason, for example:
+
+    bolsplit:spec:iip3 the behavioural model is not built yet, so there is no model bench to print iip3_dbm
+
+Pending items are still run and printed, and a run ends in SIGNOFF OPEN when every failure is on that list.
+
 ## Layout
 
 lna_core (bcd_core with cascode_mirror and C0) is drawn by `make layout`, a KLayout script on the kit's PCells (`layout/lna_core.py`), which writes `build/layout/lna_core.gds` and the picture below. Q1, Q3 and the mirror's replica unit share one interleaved array with dummies at its row ends, and Q2, RE2 and C2 mirror Q4, RE4 and C4 about the axis, on which node B lies. The core measures 312.0 by 200.9 um (62,681 um2). ptat_bias and ef_buffer are not drawn yet and are simulated from their schematics.
@@ -60,7 +76,7 @@ The supply rejection misses its stretch goal at slow_hot (19.5 dB) and at slow (
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=slow TEMP=85` | runs every bench at one corner (CORNER defaults to typ, TEMP to the corner's own) and prints a table of figures (about 8 minutes, one bench at a time) |
+| `make sim CORNER=slow TEMP=85 JOBS=2` | runs every bench at one corner (CORNER defaults to typ, TEMP to the corner's own), JOBS benches at a time on one core each (default 2), each into `build/sim/CORNER/BENCH` (`CORNER_TEMP` with TEMP). Each bench's figures are printed as it ends, then a summary table, and a bench that fails or prints no figure fails the command. One run of `make sim CORNER=typ JOBS=2` took 3 min 14 s, the longest bench (tran) 74 s |
 | `make test` | draws the core, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (about 18 minutes on 8 cores) |
 | `make layout` | draws lna_core into `build/layout/lna_core.gds` and `doc/lna_core_layout.png` |
 | `make tables` | sweeps npn13G2 for gm/IC, fT and minimum noise figure against current density, into `doc/npn13g2_tables.md` and `.png` |
