@@ -1,20 +1,21 @@
 .subckt bcd_core rfin emitter colp coln vbias vcasc vcc gnd
 
 * input snubber
-* 50 ohm and 100 ff damp the emitter pad resonance near 18 ghz
+* 50 ohm and 100 fF damp the emitter pad resonance near 18 GHz
 xrsn rfin sn gnd rppd w=4u l=0.5u
 xcsn sn gnd cap_cmim w=8.1u l=8.1u
 
 * input
-* 10 pf dc block, part of the input resonance
+* 10 pF dc block, also part of the input resonance
 xcin rfin b1 cap_cmim w=81.6u l=81.6u
-* 5k, the 160k unit base feed over 32 units
+* 5 kohm is the 160 kohm unit base feed over 32 units
 xrb1 vbias b1 gnd rppd w=0.5u l=9.57u
-* 0.39 pf to the foot of re1, with q1's own charge and the wiring on b1
-* it sets re(zin) = wt*l1 = 50 ohm
+* 0.39 pF to the foot of re1 sets re(zin) = wt*l1 = 50 ohm
+* together with the charge of q1 and the wiring on b1
 xc1 b1 emitter cap_cmim w=16u l=16u
 
-* q1, 32 units at 125 ua, 64 ohm each for re1 of 2 ohm
+* q1 as 32 units at 125 uA
+* 64 ohm a unit makes re1 2 ohm
 xq1_01 c1 b1 e1_01 gnd npn13G2 Nx=1
 xre1_01 e1_01 emitter gnd rppd w=4u l=0.72u
 xq1_02 c1 b1 e1_02 gnd npn13G2 Nx=1
@@ -81,27 +82,27 @@ xq1_32 c1 b1 e1_32 gnd npn13G2 Nx=1
 xre1_32 e1_32 emitter gnd rppd w=4u l=0.72u
 
 * q2
-* nx 10 keeps rb and re noise low
+* Nx=10 keeps the rb and re noise low
 xq2 colp b e2 gnd npn13G2 Nx=10
 * 30 ohm dilutes q1 and q3 mismatch and quiets q2
 xre2 e2 c1 gnd rppd w=8u l=0.65u
-* 180 ff to the foot of re2, current gain of 10 at 2.44 ghz
+* 180 fF to the foot of re2 for a current gain of 10 at 2.44 GHz
 xc2 b c1 cap_cmim w=10.9u l=10.9u
 
 * balance
-* the collector-base junctions of q2 and q4 load node b, and node b follows the q4 side.
-* four nx 7 dummies put the same kind of junction from colp to b, so the correction
-* tracks the hbt corner and the collector bias as the error does
+* the collector-base junctions of q2 and q4 load node b, which then follows the q4 side.
+* four Nx=7 dummies add the same junction from colp to b, and the correction tracks the
+* hbt corner and the collector bias as the error does.
 xqbal1 colp b b gnd npn13G2 Nx=7
 xqbal2 colp b b gnd npn13G2 Nx=7
 xqbal3 colp b b gnd npn13G2 Nx=7
 xqbal4 colp b b gnd npn13G2 Nx=7
 
-* 10k node b feed, base currents of q2 and q4 only
+* 10 kohm node b feed, which carries only the q2 and q4 base currents
 xrb vcasc b gnd rppd w=0.5u l=19.42u
 
-* q3, 32 units at q1's current
-* 72 ohm units, 64 ohm plus the dc drop of l1 under q1 that q3 does not see
+* q3 as 32 units at the q1 current
+* 72 ohm a unit is 64 ohm plus the dc drop of l1 under q1, which q3 does not see
 xq3_01 e4 b3 e3_01 gnd npn13G2 Nx=1
 xre3_01 e3_01 gnd gnd rppd w=4u l=0.84u
 xq3_02 e4 b3 e3_02 gnd npn13G2 Nx=1
@@ -166,13 +167,13 @@ xq3_31 e4 b3 e3_31 gnd npn13G2 Nx=1
 xre3_31 e3_31 gnd gnd rppd w=4u l=0.84u
 xq3_32 e4 b3 e3_32 gnd npn13G2 Nx=1
 xre3_32 e3_32 gnd gnd rppd w=4u l=0.84u
-* 5k, as xrb1
+* 5 kohm as xrb1
 xrb3 vbias b3 gnd rppd w=0.5u l=9.57u
-* 1 pf holds q3's base at ac ground, against its feed noise and the coupling from b1
+* 1 pF holds the q3 base at ac ground against its feed noise and the coupling from b1
 xcb3 b3 gnd cap_cmim w=26u l=26u
 
 * array end dummies
-* ten npn13g2 units with their resistors close the q1 and q3 rows, so edge units see the same neighbours
+* ten npn13G2 units with their resistors close the q1 and q3 rows, so the edge units see the same neighbours
 xqdum_01 gnd gnd edum_01 gnd npn13G2 Nx=1
 xredum_01 edum_01 gnd gnd rppd w=4u l=0.72u
 xqdum_02 gnd gnd edum_02 gnd npn13G2 Nx=1
@@ -194,7 +195,7 @@ xredum_09 edum_09 gnd gnd rppd w=4u l=0.72u
 xqdum_10 gnd gnd edum_10 gnd npn13G2 Nx=1
 xredum_10 edum_10 gnd gnd rppd w=4u l=0.72u
 
-* 10 pf on e4, lowers q4's base impedance
+* 10 pF on e4 lowers the base impedance of q4
 xc0 e4 gnd cap_cmim w=81.6u l=81.6u
 
 * q4, a copy of q2
@@ -203,11 +204,11 @@ xre4 e4r e4 gnd rppd w=8u l=0.65u
 xc4 b e4 cap_cmim w=10.9u l=10.9u
 
 * loads
-* 80 ohm, about 21 db with the buffer
+* 80 ohm for about 21 dB with the buffer
 xrlp vl colp gnd rppd w=4u l=0.963u
 xrln vl coln gnd rppd w=4u l=0.963u
-* 35 ohm common drop, 0.6 v ptat with the loads
+* 35 ohm common resistor, which drops 0.6 V ptat with the loads
 xrcm vcc vl gnd rppd w=8u l=0.82u
-* 3 pf, an ac ground on vl well below the band
+* 3 pF holds vl at ac ground from well below the band
 xcvl vl gnd cap_cmim w=45u l=45u
 .ends bcd_core

@@ -4,6 +4,6 @@ xbias vbias vtail vcc gnd ptat_bias
 xbuf colp coln outp outn vtail vcc gnd ef_buffer
 
 * supply decoupling
-* 9.6 pf rf ground for vcc, resonant with the 1 nh supply bond near 1.6 ghz, below the band
+* 9.6 pF rf ground on vcc, which resonates with the 1 nH supply bond near 1.6 GHz below the band
 xcdec vcc gnd cap_cmim w=80u l=80u
 .ends bolsplit

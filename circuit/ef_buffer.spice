@@ -1,23 +1,21 @@
 .subckt ef_buffer inp inn outp outn vtail vcc gnd
 
 * collector supply
-* 255 ohm, 2 ma tracks core drop
+* 255 ohm drops 0.51 V at 2 mA, tracking the core's load drop
 xrdrop vcc col gnd rppd w=4u l=3.66u
-* 1.9 pf, ac ground at collectors
+* 1.9 pF holds the collectors at ac ground
 xcdec col gnd cap_cmim w=36u l=36u
 
 * followers
-* nx 2, low re at 1 ma
+* Nx=2 each for a low re at 1 mA
 xqfp col inp outp gnd npn13G2 Nx=2
-* nx 2, low re at 1 ma
 xqfn col inn outn gnd npn13G2 Nx=2
 
-* positive tail, eight units with tied bases and emitters
-* 160k unit over 8
+* tails, eight units a side with tied bases and emitters
+* base and emitter resistors are the 160 kohm and 800 ohm units over 8
+* 1 pF holds each tail base at ac ground
 xrtbp vtail tbp gnd rppd w=0.5u l=39.11u
-* 800 ohm unit over 8
 xrtep tep gnd gnd rppd w=4u l=1.274u
-* 1 pf, ac ground at tail base
 xctbp tbp gnd cap_cmim w=26u l=26u
 xqtp1 outp tbp tep gnd npn13G2 Nx=1
 xqtp2 outp tbp tep gnd npn13G2 Nx=1
@@ -28,12 +26,8 @@ xqtp6 outp tbp tep gnd npn13G2 Nx=1
 xqtp7 outp tbp tep gnd npn13G2 Nx=1
 xqtp8 outp tbp tep gnd npn13G2 Nx=1
 
-* negative tail
-* 160k unit over 8
 xrtbn vtail tbn gnd rppd w=0.5u l=39.11u
-* 800 ohm unit over 8
 xrten ten gnd gnd rppd w=4u l=1.274u
-* 1 pf, ac ground at tail base
 xctbn tbn gnd cap_cmim w=26u l=26u
 xqtn1 outn tbn ten gnd npn13G2 Nx=1
 xqtn2 outn tbn ten gnd npn13G2 Nx=1

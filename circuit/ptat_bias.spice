@@ -1,12 +1,12 @@
 .subckt ptat_bias vbias vtail vcc gnd
 
 * replica line
-* the replica base resistor scales 160k by the 305 uA of collector current on rep,
-* so rep sits one core-unit base drop below vbias at any current gain
+* the replica base resistor is the 160 kohm unit scaled by the 305 uA of collector current
+* on rep. rep then sits one core-unit base drop below vbias at any current gain.
 xrba vbias rep gnd rppd w=2u l=507.17u
 
-* side a, 32 core units at 1/16 density
-* 10.24k per unit is 16 x 64 ohm plus the offset that adds vt*ln(16) back
+* side a as 32 core units at 1/16 density
+* 10.24 kohm a unit is 16 x 64 ohm plus the offset that adds vt*ln(16) back
 xqa1 ka rep ea1 gnd npn13G2 Nx=1
 xrea1 ea1 gnd gnd rppd w=1u l=39.58u
 xqa2 ka rep ea2 gnd npn13G2 Nx=1
@@ -72,8 +72,8 @@ xrea31 ea31 gnd gnd rppd w=1u l=39.58u
 xqa32 ka rep ea32 gnd npn13G2 Nx=1
 xrea32 ea32 gnd gnd rppd w=1u l=39.58u
 
-* side b, 32 units at 1/1024 density
-* bases on rep with no resistor, emitters share one wide resistor
+* side b as 32 units at 1/1024 density
+* bases straight on rep and emitters on one wide resistor
 xqb1 kb rep eb gnd npn13G2 Nx=1
 xqb2 kb rep eb gnd npn13G2 Nx=1
 xqb3 kb rep eb gnd npn13G2 Nx=1
@@ -109,14 +109,14 @@ xqb32 kb rep eb gnd npn13G2 Nx=1
 xrxb eb gnd gnd rppd w=4u l=748.12u
 
 * cascodes and loads
-* 64:1 loads, about 0.97 v drop at 27 c
+* 64:1 loads dropping about 0.97 V at 27 C
 xqka ca vk ka gnd npn13G2 Nx=1
 xqkb cb vk kb gnd npn13G2 Nx=1
 xrla vcc ca gnd rppd w=10u l=149.14u
 xrlb vcc cb gnd rppd w=1u l=968.91u
-* matches the source resistance seen by both comparator inputs
+* equal source resistance at both comparator inputs
 xrcomp ca ia gnd rppd w=0.5u l=482.19u
-* cascode bases about 0.2 v below fb, headroom guard at 0.71 fb
+* divider puts the cascode bases about 0.2 V below fb and the headroom guard at 0.71 fb
 xrk fb vk gnd rppd w=0.5u l=295.11u
 xrr vk vr gnd rppd w=0.5u l=531.42u
 xrg vr gnd gnd rppd w=0.5u l=2028.03u
@@ -138,47 +138,47 @@ xq3_7 n3 ia e1 gnd npn13G2 Nx=1
 xq4_7 n1 cb e1 gnd npn13G2 Nx=1
 xq3_8 n3 ia e1 gnd npn13G2 Nx=1
 xq4_8 n1 cb e1 gnd npn13G2 Nx=1
-* 249k at half the tail drops what the loads drop, so the collectors sit near the bases
+* 249 kohm at half the tail drops what the loads drop, which keeps the collectors near the bases
 xrc3 vcc n3 gnd rppd w=0.5u l=490.06u
 xrc4 vcc n1 gnd rppd w=0.5u l=490.06u
-* tail of one side-a unit
+* tail as one side-a unit
 xqt1 e1 rep et1 gnd npn13G2 Nx=1
 xret1 et1 gnd gnd rppd w=1u l=39.58u
 
 * headroom guard
-* below about 2.2 v at 85 c and 1.95 v at -40 c, ca falls to vr and xqg1 steers the tail
-* to the lowering side, so the cell holds ca there and fails low while the comparator still
-* has room. without the 20k this inner loop oscillated at 1.6 to 1.8 v.
+* below about 2.2 V at 85 C and 1.95 V at -40 C, ca falls to vr and xqg1 steers the tail
+* to the lowering side. the cell then holds ca there and fails low while the comparator still
+* has room. without the 20 kohm this inner loop oscillated at 1.6 to 1.8 V.
 xqg1 n1 vr eg gnd npn13G2 Nx=1
 xreg eg e1 gnd rppd w=0.5u l=39.11u
 
 * shunt stage on fb
-* q5r compares against a half-tail replica of the balanced comparator output
+* xq5r compares against a half-tail replica of the balanced comparator output
 xq5 fb n3 e2 gnd npn13G2 Nx=1
 xq5r c5 nr e2 gnd npn13G2 Nx=1
-* half-tail unit into the comparator's 249k
+* half-tail unit into the comparator's 249 kohm
 xrcr vcc nr gnd rppd w=0.5u l=490.06u
 xqrd nr nr rd gnd npn13G2 Nx=1
 xqr rd rep er gnd npn13G2 Nx=1
 xrer er gnd gnd rppd w=1u l=97.42u
 xq5d vcc vcc c5 gnd npn13G2 Nx=1
-* 33k tail sinks more than xrp feeds at 2.25 v, so fb is held down while the supply ramps
+* 33 kohm tail sinks more than xrp feeds at 2.25 V, which holds fb down while the supply ramps
 xr2 e2 gnd gnd rppd w=0.5u l=64.71u
-* 65k keeps fb clear of the supply down to 1.8 v at -40 c, where 95k let the cell oscillate
+* 65 kohm keeps fb clear of the supply down to 1.8 V at -40 C. 95 kohm let the cell oscillate there.
 xrp vcc fb gnd rppd w=0.5u l=127.72u
 
 * compensation
-* 5 pf miller and 20 pf from fb to ground. the ground capacitor keeps a fast supply
+* 5 pF miller and 20 pF from fb to ground. the ground capacitor keeps a fast supply
 * edge from dragging fb up through xrp. a larger miller capacitor needs more comparator
-* current to follow a supply ramp: 7.5 pf overshot by 24 % on the 10 us ramp at 2.75 v
-* and 85 c, and at the hbt bcs crossing at -40 c.
+* current to follow a supply ramp, and 7.5 pF overshot by 24 % on the 10 us ramp at
+* 2.75 V and 85 C and at the hbt bcs crossing at -40 C.
 xcm fz n3 cap_cmim w=57.74u l=57.74u
-* nulling resistor, not critical. 100 ohm to 5k moves the margin by under 7 deg
+* nulling resistor, not critical. 100 ohm to 5 kohm moves the margin by under 7 deg.
 xrz fb fz gnd rppd w=1u l=1.67u
 xcfb fb gnd cap_cmim w=115.47u l=115.47u
 
 * anti-windup clamp
-* na sits one small-current vbe above nr, so xqaw holds n3 within about 0.2 v of nr.
+* na sits one small-current vbe above nr, so xqaw holds n3 within about 0.2 V of nr.
 * without it the comparator winds n3 down while fb is short of room on a slow start, and
 * the miller capacitor kicks fb up when n3 recovers. na rises to vcc while the cell is off,
 * which leaves the start-up free to pull n3 down.
@@ -197,12 +197,12 @@ xqsf3 vbias rep esf3 gnd npn13G2 Nx=1
 xresf3 esf3 gnd gnd rppd w=1u l=39.58u
 xqsf4 vbias rep esf4 gnd npn13G2 Nx=1
 xresf4 esf4 gnd gnd rppd w=1u l=39.58u
-* 3 pf, rf ground on the shared base line. 10 pf costs about 10 deg of margin at fast_cold
+* 3 pF rf ground on the shared base line. 10 pF costs about 10 deg of margin at fast_cold.
 xcb vbias gnd cap_cmim w=44.72u l=44.72u
 
 * vtail follower
-* eight units at about 1/32 of the density of xqf add vt*ln(32), near 92 mv at 27 c.
-* the 4:1 sink ratio follows the 65:16 ratio of base-current loads, so beta drops out
+* eight units at about 1/32 of the density of xqf add vt*ln(32), near 92 mV at 27 C.
+* the 4:1 sink ratio follows the 65:16 ratio of the base-current loads, so beta drops out.
 xqdt vcc vcc ct gnd npn13G2 Nx=1
 xqtt1 ct fb vtail gnd npn13G2 Nx=1
 xqtt2 ct fb vtail gnd npn13G2 Nx=1
@@ -214,11 +214,11 @@ xqtt7 ct fb vtail gnd npn13G2 Nx=1
 xqtt8 ct fb vtail gnd npn13G2 Nx=1
 xqvt1 vtail rep evt1 gnd npn13G2 Nx=1
 xrevt1 evt1 gnd gnd rppd w=1u l=39.58u
-* 2 pf, keeps one tail's base ripple off the other
+* 2 pF keeps the base ripple of one tail off the other
 xct vtail gnd cap_cmim w=36.51u l=36.51u
 
 * start-up
-* 200k runs the stack at about 1.5 ua a unit at 2.5 v, which starts the cell from 1.8 v at -40 c
+* 200 kohm runs the stack at about 1.5 uA a unit at 2.5 V, which starts the cell from 1.8 V at -40 C
 xrd vcc s gnd rppd w=0.5u l=393.57u
 xqs1 s s s1 gnd npn13G2 Nx=1
 xqs2 s s s1 gnd npn13G2 Nx=1
