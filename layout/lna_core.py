@@ -53,7 +53,7 @@ def emitter_down(x, y, bottom):
 
 
 # q1, q3 and the mirror's replica, one array
-# checkerboard of 13 units a row, so q1 and q3 share a centroid, the replica at the centre
+# checkerboard of 13 units a row with the replica at the centre, so q1 and q3 share a centroid
 PITCH, ROW = 6.3, 20.6
 TRACK = {"c1": 5.2, "e4": 6.7, "b1": -5.2, "b3": -6.7, "emitter": -10.8, "gnd": -12.3}
 SPINE = {"c1": [-51], "b1": [-55.5], "emitter": [-60], "gnd": [-65, 65], "e4": [51], "b3": [55.5]}
@@ -99,7 +99,7 @@ for row in range(5):
         for spine in SPINE[net]:
             via(spine, y + TRACK[net], "m3", "m4")
 
-# spines on metal4, 4 um where they carry the 4 ma of q1 or q3
+# metal4 spines, 4 um wide where they carry the 4 mA of q1 or q3
 YB, YM = 118.0, -45.0
 for x, width, y1, y2 in ((-51, 4, -13.3, YB - 5.9), (51, 4, -13.3, YB - 5.9), (-55.5, 2, -15.2, 112), (55.5, 2, -15.2, 89.6),
                          (-60, 4, -13.3, 107), (-65, 4, YM - 1, YB - 2.3), (65, 4, -13.3, YB - 2.3)):
@@ -111,8 +111,8 @@ rect("m4", -1.5, YM - 15.1, -0.9, 2 * ROW + 4.3)
 rect("m4", -0.35, 2 * ROW - 4.3, 1.5, 2 * ROW - 3.7)
 rect("m4", 0.9, -26.5, 1.5, 2 * ROW - 3.7)
 
-# cascode stage, q2 half on the left and q4 half on the right, node b on the axis
-# balance dummies between q2 and q4, collectors with q2's, bases and emitters on b
+# cascode stage with the q2 half left and the q4 half right of node b on the axis
+# balance dummies between q2 and q4 with collectors on colp and bases and emitters on b
 for m in (1, -1):
     def h(d):
         return -m * d
@@ -135,7 +135,7 @@ for m in (1, -1):
     via(h(51), YB - 12, "m4", "m5")
 
     # load, with the output label on the collector route
-    # drawn 0.965 um long, the schematic's 0.963 um is off the 5 nm grid
+    # drawn 0.965 um long because the schematic's 0.963 um is off the 5 nm grid
     place("rppd", h(48.275), YB + 6, mirror=m < 0, w="4u", l="0.965u")
     rect("m1", h(46.775), YB + 1.02, h(45.775), YB + 5.87)
     label("m1", h(46.275), YB + 3.5, "colp" if m > 0 else "coln")
@@ -173,20 +173,20 @@ rect("m4", -3.5, -69.2, -2.5, YB + 5.3)
 rect("m4", -8.85, YB + 4.7, -2.5, YB + 5.3)
 rect("m4", -8.85, YB + 4.7, -8.15, YB + 8.52)
 
-# 3 pf on vl, above the outer c0 units
+# 3 pF on vl above the outer c0 units
 place("cmim", 110.4, 86, w="45u", l="45u")
 rect("m5", 72, 83, 155.4, 86)
 via(52, YB + 7.25, "m3", "tm1")
 rect("tm1", 51.05, YB + 6.3, 112, YB + 8.2)
 
-# cb3 beside the b3 spine, bottom plate straight onto the gnd spine
+# cb3 beside the b3 spine with its bottom plate straight on the gnd spine
 place("cmim", 72.6, 86, w="26u", l="26u")
 via(55.5, 88.4, "m4", "tm1")
 rect("tm1", 54.55, 87.45, 74, 89.35)
 rect("m5", 63, 91, 73, 111)
 via(65, 101, "m4", "m5", columns=4, rows=40)
 
-# c0 and the input dc block, 10 pf each as four units
+# c0 and the input dc block, 10 pF each as four units
 for i in range(2):
     for j in range(2):
         place("cmim", 72.6 + 42 * i, 42 * j, w="40.8u", l="40.8u")
@@ -230,7 +230,7 @@ for x in (-55.5, 55.5):
     via(x, -25, "m1", "m3")
     via(x, -14.87, "m1", "m4")
 
-# cascode mirror, the replica of q2 beside the diode and the shunt
+# cascode mirror with the q2 replica beside the diode and the shunt
 for x in (-6.3, 0, 6.3):
     place("npn13G2", x, YM, Nx=1)
 for x, net in ((-6.3, 6.7), (0, 5.2), (6.3, 5.2)):
@@ -260,14 +260,14 @@ tie(-9.2, YM)
 rect("m1", -9.45, YM - 9.5, -8.95, YM - 3)
 via(-9.2, YM - 9.5, "m1", "m3")
 
-# replica emitter resistor, to c1r
+# replica emitter resistor to c1r
 place("rppd", 7.7, YM - 14.53, w="1u", l="4.53u")
 emitter_down(6.3, YM, YM - 9.87)
 via(8.2, YM - 14.8, "m1", "m3")
 rect("m3", -1.5, YM - 15.3, 8.55, YM - 14.3)
 via(-1.2, YM - 14.8, "m3", "m4")
 
-# replica base feed from vbias, folded
+# folded replica base feed from vbias
 place("rppd", 12, -28, flip=True, w="0.5u", l="38.715u", b=7)
 via(12.25, -27.72, "m1", "m3")
 rect("m3", 11.9, -27.72, 12.6, -24.5)
@@ -275,7 +275,7 @@ via(17.01, -27.68, "m1", "m4")
 rect("m4", 0.9, -26.5, 17.36, -25.9)
 rect("m4", 16.66, -27.68, 17.36, -25.9)
 
-# replica base resistor, folded, from vcasc
+# folded replica base resistor from vcasc
 place("rppd", 20, -68, w="0.5u", l="40.245u", b=29)
 via(20.25, -68.28, "m1", "m3")
 rect("m3", 19.9, -68.28, 20.6, YM - 7.7)
@@ -289,7 +289,7 @@ place("cmim", 22, -67.5, w="14u", l="14u")
 via(20.25, -60.5, "m3", "tm1")
 rect("tm1", 20.25, -61.32, 23, -59.68)
 
-# 2 pf on vcasc
+# 2 pF on vcasc
 place("cmim", -50, YM - 20, w="36.5u", l="36.5u")
 rect("tm1", -15, YM + 9.05, -2.05, YM + 10.95)
 via(-3, YM + 10, "m4", "tm1")
