@@ -100,7 +100,7 @@ def run(folder, stem, text, outputs):
 
 
 def node_voltages(plot, point):
-    # ngspice's own nodes; osdi internal nodes carry # and cannot be set
+    # ngspice's own nodes, since osdi internal nodes carry # and cannot be set
     return {name[2:-1]: values[point].real for name, values in plot.items()
             if name.startswith("v(") and all(c.isalnum() or c in "._" for c in name[2:-1])}
 

@@ -1,16 +1,14 @@
-* package, source and mixer load fixtures for the bolsplit benches
-
 .param l0=2.9n l1=0.75n
 .param wq=6.2831853*2.44g/30
 
 * 50 ohm source
-* held at 290 k by each bench: alter its dtemp to 16.85 less the run temperature,
-* since the instance parameter temp is taken as an offset by ngspice
+* each bench holds rs at 290 K by setting its dtemp to 16.85 less the run temperature,
+* because ngspice takes the instance parameter temp as an offset
 .subckt rfsource emf src
 rs emf src 50
 .ends rfsource
 
-* bondwires, lumped with q of 30 at 2.44 ghz
+* bondwires with a q of 30 at 2.44 GHz
 .subckt package src rfin emitter supply vcc gnd
 lin src lin1 {l0}
 rlin lin1 rfin {wq*l0}
@@ -28,9 +26,9 @@ cpem emitter gnd 100f
 cpvcc vcc gnd 100f
 .ends package
 
-* mixer input, 150 ff and 1 kohm a side, returned to the ip ground
-* the mixer bases draw no dc from the buffer, so the 1 kohm is ac coupled,
-* and its noise is the mixer's, so it is left out of the lna noise figure
+* mixer input, 150 fF and 1 kohm a side to the ip ground
+* the 1 kohm is ac coupled because the mixer bases draw no dc from the buffer.
+* it is noiseless because its noise belongs to the mixer, not to the lna noise figure.
 .subckt mixer_load outp outn gnd
 cmp outp gnd 150f
 rmp outp rmp1 1k noisy=0

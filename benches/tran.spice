@@ -1,9 +1,9 @@
-* bolsplit transient: supply ramp, quiet interval, then a -40 dbm tone at 2.44 ghz
+* bolsplit transient: supply ramp, quiet interval, then a -40 dBm tone at 2.44 GHz
 .include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
 
-* -40 dbm available from 50 ohm is 6.3246 mv peak emf, from 9.42 us
+* -40 dBm available from 50 ohm is 6.3246 mV peak emf, starting at 9.42 us
 vsup supply 0 pwl 0 0 0.3u {vdd}
 vemf emf 0 dc 0 sin 0 6.3246m 2.44g 9.42u
 xsrc emf src rfsource

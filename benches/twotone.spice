@@ -1,12 +1,12 @@
-* bolsplit two-tone at 2.432 and 2.448 ghz, ptone dbm of available power a tone
+* bolsplit two-tone at 2.432 and 2.448 GHz, ptone dBm of available power a tone
 .include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
 
-* the run starts from the operating point, so the bias needs no microseconds to settle;
-* its supply current is printed to be held against the dc bench's
+* the run starts from the operating point, so the bias needs no microseconds to settle.
+* its supply current is printed to be held against the dc bench's.
 vsup supply 0 dc {vdd}
-* peak emf of ptone dbm available from 50 ohm, ptone set by the run
+* peak emf of ptone dBm available from 50 ohm, with ptone set by the run
 .param vtone = {sqrt(0.4)*10**(ptone/20)}
 vtone1 emf tone2 dc 0 sin 0 {vtone} 2.432g 50n
 vtone2 tone2 0 dc 0 sin 0 {vtone} 2.448g 50n
@@ -21,7 +21,7 @@ op
 let isupply_ma = -i(vsup)*1e3
 print isupply_ma
 save v(outp) v(outn)
-* two periods of the 16 mhz beat after 150 ns of tones
+* two periods of the 16 MHz beat after 150 ns of tones
 tran 2.5p 0.325u 0.2u 2.5p
 linearize v(outp) v(outn)
 write twotone.raw
