@@ -1,5 +1,5 @@
 PYTHON ?= python3
-# the python that carries the klayout module, for the layout script
+# python with the klayout module, for the layout script
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= typ
 TEMP ?=
