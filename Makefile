@@ -35,6 +35,10 @@ build/layout/lna_core.gds: layout/lna_core.py
 twotone: setup layout
 	$(PYTHON) tools/twotone.py --corner $(CORNER) -j $(JOBS)
 
-model datasheet:
+model: setup layout
+	signoff sim signoff/bolsplit.toml model --corner $(CORNER) --samples 0 --out build/model/$(CORNER) -j 1
+	$(PYTHON) -m bolsplit.model build/model/$(CORNER)/spec/model/$(CORNER)/parameters.json --terms
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

@@ -44,9 +44,10 @@ def run_corner(corner, jobs):
     command = ["signoff", "sim", CONFIG, "twotone", "--corner", corner, "--samples", "0",
                "--at", f"ptone={levels}", "--out", str(out), "-j", str(jobs)]
     print(" ".join(command), flush=True)
+    made = commit()
     result = subprocess.run(command, capture_output=True, text=True)
     (out / "make_twotone.log").write_text(result.stdout + result.stderr)
-    rows, made = [], commit()
+    rows = []
     for level in LEVELS:
         found = read_run(out / "spec" / "twotone" / f"{corner}_ptone_{float(level)}")
         row = {"corner": corner, "ptone_dbm": level, "commit": made}
