@@ -39,6 +39,5 @@ model: setup layout
 	signoff sim signoff/bolsplit.toml model --corner $(CORNER) --samples 0 --out build/model/$(CORNER) -j 1
 	$(PYTHON) -m bolsplit.model build/model/$(CORNER)/spec/model/$(CORNER)/parameters.json --terms
 
-datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+datasheet: setup layout
+	$(PYTHON) tools/datasheet.py

@@ -56,7 +56,7 @@ The plan of bolsplit was reviewed before design work by reviewers who had no par
      - The conversion at node B holds VBE2 + VBE4 constant, a third-order term that the IIP3 budget did not carry.
      - serious
      - The conversion is a term of the IIP3 budget. Emitter resistors with the MIMs at their foot.
-     - One transistor two-tone at slow (-40 C) and typical, recorded in ``doc/notes/two-tone-first-run.md`` (-6.5 dBm at slow, -4.0 dBm at typical). The model's iip3 row is not yet run.
+     - The model's row iip3 at every corner (``signoff run``, model bench), whose terms print Q1, the conversion and the buffer apart (``make model``), and the transistor two-tone at the five corners (``make twotone``, ``doc/twotone.md``): -6.98 dBm from the model and -7.47 dBm from the transistors at slow, the worst corner.
    * - 10
      - Q2's collector noise reaches the negative output at unity gain through node B, about 0.26 of F - 1 at slow_hot.
      - minor
@@ -80,8 +80,8 @@ The plan of bolsplit was reviewed before design work by reviewers who had no par
    * - 14
      - A model fitted on single tones sees the second-order products at DC, where the DC block is open, and reads the conversion 3.4 dB optimistic.
      - serious
-     - The model is to carry an explicit second-order path with terminations from small-signal benches at 16 MHz and 4.88 GHz.
-     - Not yet run: the model, ``make model`` and ``make twotone``.
+     - The model carries an explicit second-order path. Each element's second-order current is terminated by the ac responses at 16 MHz and 4.864 GHz, and only the coefficients come from the single-tone compression runs.
+     - Run. ``tests/test_model.py`` holds the second-order path against the difference its known terminations give. The model bench at every corner of ``signoff run``, beside the transistor two-tone of ``make twotone`` at the five corners (``doc/twotone.md``), agrees within 0.3 dB of the -36 dBm runs except at slow_hot (0.9 dB, ``doc/notes/model-against-two-tone.md``). Terminated at DC instead, the model reads 0.15 to 0.47 dB higher.
    * - 15
      - The thermal noise of the base and emitter resistance of Q2 and Q4 acts like RE and was left out of the noise budget.
      - minor

@@ -28,11 +28,7 @@ bolsplit is a 2.44 GHz low-noise amplifier for a WLAN receiver on IHP SG13G2. It
 | KLayout Python | `$PYTHON_EXE -c "import klayout.db"` succeeds (default `/opt/eda/bin/python3`) |
 | Python packages | `make setup` installs `requirements.txt` into `python3` |
 
-A figure that is not met yet stands as one line of `signoff/pending`, a key and its reason, for example:
-
-    bolsplit:spec:iip3 the behavioural model is not built yet, so there is no model bench to print iip3_dbm
-
-Pending items are still run and printed, and a run ends in SIGNOFF OPEN when every failure is on that list.
+A figure that is not met yet, or a part not built yet, stands as one line of `signoff/pending`: a key such as `bolsplit:spec:iip3` (configuration, check, row) and its reason. The list is empty at present. Pending items are still run and printed, and a run ends in SIGNOFF OPEN when every failure is on that list.
 
 ## Layout
 
@@ -42,7 +38,7 @@ lna_core (bcd_core with cascode_mirror and C0) is drawn by `make layout`, a KLay
 
 ## Results
 
-Every figure but IIP3 comes from one run of `signoff run signoff/bolsplit.toml` in `.ci/run` on a fresh clone, on the circuits and layout as they are committed, with lna_core extracted from its layout and ptat_bias and ef_buffer from their schematics, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
+Every figure comes from one run of `signoff run signoff/bolsplit.toml` in `.ci/run` on a fresh clone, on the circuits and layout as they are committed, with lna_core extracted from its layout and ptat_bias and ef_buffer from their schematics, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
 
 | Figure | Typical | Worst corner | Limit | Bench | Source |
 |---|---|---|---|---|---|
@@ -68,9 +64,21 @@ Every figure but IIP3 comes from one run of `signoff run signoff/bolsplit.toml` 
 | Supply current overshoot during a ramp | 1.09 | 1.10 (slow, 10 us ramp) | at most 1.2 (project row) | startup | extracted core |
 | Supply rejection at 2.44 GHz (dB) | 20.4 | 19.5 (slow_hot) | at least 20 (stretch) | psrr | extracted core |
 | Core area (um2) | 62,681 | | reported | lvs | layout |
-| IIP3 (dBm) | | -7.5 (slow, the only corner run) | at least -12, from the model | two-tone run by hand | extracted core |
+| IIP3 (dBm) | -4.56 | -6.98 (slow) | at least -12 | model | model, on the extracted core |
+| Model gain less the transistors' (dB) | 0.0000001 | 0.000015 (skew_hot) | at most 0.5 | model | model |
 
-The supply rejection misses its stretch goal at slow_hot (19.5 dB) and at slow (19.7 dB), from ground bounce injected through the input's wiring capacitance (`doc/notes/psrr-extracted-core.md`); the row gates nothing. IIP3 is judged on the behavioural model, which is not built yet, so the rows iip3 and model_gain stand on the pending list. The figure in the last row comes from one transistor two-tone of the whole amplifier with lna_core extracted, `signoff sim tools/twotone.toml twotone --corner slow --samples 0` (2.432 and 2.448 GHz at -30 dBm a tone). The first cut read -4.0 dBm at typ and -6.5 dBm at slow on the schematic (`doc/notes/two-tone-first-run.md`); the drawn core reads 1 dB lower at slow, with the longer L0 and the retuned input. `signoff run signoff/lna_core.toml` holds the gain of the whole amplifier with lna_core extracted at the five locked corners, and the core's DRC and LVS, and ends in SIGNOFF PASS.
+The supply rejection misses its stretch goal at slow_hot (19.5 dB) and at slow (19.7 dB), from ground bounce injected through the input's wiring capacitance (`doc/notes/psrr-extracted-core.md`); the row gates nothing. IIP3 is judged on the behavioural model. Beside it, the long transistor two-tone of the whole amplifier (`make twotone`, recorded in `doc/twotone.md`, 2.432 and 2.448 GHz) reads at the lower product, in dBm:
+
+| Corner | Model | Transistors, -30 dBm a tone | Transistors, -36 dBm a tone |
+|---|---|---|---|
+| typ | -4.56 | -4.85 | -4.60 |
+| slow | -6.98 | -7.47 | -7.07 |
+| slow_hot | -3.12 | -4.21 | -3.98 |
+| fast | -2.80 | -2.86 | -2.64 |
+| fast_cold | -6.53 | -6.62 | -6.25 |
+| skew_hot | -1.83 | not run | not run |
+
+The model is the small-signal limit, and it lies within 0.3 dB of the -36 dBm runs except at slow_hot, where it reads 0.9 dB high (`doc/notes/model-against-two-tone.md`). The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figures and the main curves. `signoff run signoff/lna_core.toml` holds the gain of the whole amplifier with lna_core extracted at the five locked corners, and the core's DRC and LVS, and ends in SIGNOFF PASS.
 
 ## Use
 
@@ -79,9 +87,16 @@ The supply rejection misses its stretch goal at slow_hot (19.5 dB) and at slow (
 | `make sim CORNER=slow TEMP=85 JOBS=2` | runs every bench at one corner (CORNER defaults to typ, TEMP to the corner's own), JOBS benches at a time on one core each (default 2), each into `build/sim/CORNER/BENCH` (`CORNER_TEMP` with TEMP). Each bench's figures are printed as it ends, then a summary table, and a bench that fails or prints no figure fails the command. One run of `make sim CORNER=typ JOBS=2` took 3 min 14 s, the longest bench (tran) 74 s |
 | `make test` | draws the core, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (about 18 minutes on 8 cores) |
 | `make layout` | draws lna_core into `build/layout/lna_core.gds` and `doc/lna_core_layout.png` |
+| `make model CORNER=typ` | runs the model bench at one corner into `build/model/CORNER` and prints the model's parameters, its figures and the terms of its IIP3 (Q1, the conversion, the buffer), about 1 CPU-minute |
+| `make twotone CORNER=typ JOBS=2` | runs the transistor two-tone at -30 and -36 dBm a tone and records it in `doc/twotone.csv` and `doc/twotone.md`, failures too, about 4 minutes on 2 cores |
+| `make datasheet` | renders `doc/datasheet.md` and its plots from the last `signoff run signoff/bolsplit.toml`, the model and the two-tone record, about 3 minutes |
 | `make tables` | sweeps npn13G2 for gm/IC, fT and minimum noise figure against current density, into `doc/npn13g2_tables.md` and `.png` |
 
 Both `make sim` and `make test` install the Python packages of `requirements.txt` on first use, into the `python3` that signoff's post scripts also run.
+
+## Model
+
+`bolsplit/model.py` composes the amplifier from two blocks: the core (source, package, input network with Q1 and the BCD conversion, loaded by the real buffer) and the buffer (ef_buffer driven from two 80-ohm sources at the core's idle level, into the mixer load). Its nonlinear elements are Q1 (the 32 units as one), Q2 and Q4 (the conversion) and the two followers (the buffer). The collector current of each, beyond its small-signal part, is g2 u^2 + g3 u^3 of its own base-emitter voltage u. The coefficients come from a single-tone compression run of each element's transistor at its own bias (8 mV at 200 MHz, a fifth-order fit). The linear responses come from ac runs of each block from its input and from a unit current at each element, at 1 kHz, 8 and 16 MHz, 2.40 to 2.48 GHz and 4.864 to 4.896 GHz, so the second-order currents at the difference tone and near the second harmonic meet the impedances at their own frequencies. The gain, imbalance and noise figure compose the two blocks' responses and noise. The model bench (`benches/model.py`) runs them through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with lna_core extracted, and prints iip3_dbm and gain_error_db against the whole amplifier's own ac run. Each block's responses are simulated in its real surroundings, so the composed gain meets the whole amplifier's to the solver's precision, and gain_error_db shows that the composition loses no loading between the blocks.
 
 ## Ports
 
