@@ -84,18 +84,19 @@ def worst_of(spec, numbers):
 
 
 def table_rows(specs, measured):
+    about = lambda spec: spec.get("about", spec["name"]).replace("|", "\\|")
     lines = ["| Row | Limit | Unit | Typical | Worst | Where | Source |", "|---|---|---|---|---|---|---|"]
     for spec in specs:
         found = [row for row in measured if row["row"] == spec["name"]]
         if not found:
-            lines.append(f"| {spec.get('about', spec['name'])} | {limit_text(spec)} | {spec.get('unit', '')} | | | not in the run | |")
+            lines.append(f"| {about(spec)} | {limit_text(spec)} | {spec.get('unit', '')} | | | not in the run | |")
             continue
         numbers = [(float(row["value"]), row["where"]) for row in found]
         typical = [item for item in numbers if item[1].split()[0].strip(",") == "typ"]
         typ = number(worst_of(spec, typical)[0]) if typical else ""
         worst = worst_of(spec, numbers)
         kind = " (stretch)" if spec.get("stretch") else ""
-        lines.append(f"| {spec.get('about', spec['name'])}{kind} | {limit_text(spec)} | {spec.get('unit', '')} | {typ} | "
+        lines.append(f"| {about(spec)}{kind} | {limit_text(spec)} | {spec.get('unit', '')} | {typ} | "
                      f"{number(worst[0])} | {worst[1]} | {source_of(spec)} |")
     return lines
 
