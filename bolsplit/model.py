@@ -15,8 +15,8 @@ BAND = (2.40e9, 2.48e9)
 GROUPS = {"q1": "Q1", "q2": "conversion", "q4": "conversion", "fp": "buffer", "fn": "buffer"}
 
 
+# complex responses against frequency, conjugated at negative frequencies
 class Table:
-    """complex responses against frequency, read at exact points, conjugated at negative ones"""
 
     def __init__(self, frequency, values):
         self.frequency = np.asarray(frequency, dtype=float)
@@ -39,13 +39,10 @@ def complex_list(pairs):
     return values[..., 0] + 1j * values[..., 1]
 
 
+# each element's collector current beyond its small-signal part is g2 u^2 + g3 u^3 of its own
+# base-emitter voltage u; the blocks' linear responses carry the rest, so each second-order
+# current meets the impedances at its own frequency unless dc_termination moves it to the lowest
 class Amplifier:
-    """the input network with Q1 and the BCD conversion (core), then the buffer into the mixer load.
-
-    Each element is a transistor whose collector current beyond its small-signal part is
-    g2 u^2 + g3 u^3 of its own base-emitter voltage u. The linear responses of the blocks,
-    from their small-signal benches, carry everything else, so the second-order currents are
-    terminated by the impedances at their own frequencies (16 MHz, 4.88 GHz), never at DC."""
 
     def __init__(self, parameters, dc_termination=False):
         frequency = parameters["frequency"]
