@@ -39,9 +39,10 @@ def complex_list(pairs):
     return values[..., 0] + 1j * values[..., 1]
 
 
-# each element's collector current beyond its small-signal part is g2 u^2 + g3 u^3 of its own
-# base-emitter voltage u; the blocks' linear responses carry the rest, so each second-order
-# current meets the impedances at its own frequency unless dc_termination moves it to the lowest
+# each element's collector current beyond its small-signal part is g2 u^2 + g3 u^3
+# of its own base-emitter voltage u, and the blocks' linear responses carry the rest,
+# so each second-order current meets the impedances at its own frequency
+# (dc_termination moves the difference tone to the lowest frequency benched)
 class Amplifier:
 
     def __init__(self, parameters, dc_termination=False):
