@@ -1,4 +1,4 @@
-* bolsplit curves for the datasheet, gain, match and balance from 1 to 6 ghz
+* bolsplit curves for the datasheet, gain, match and balance from 1 to 6 GHz
 .include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
@@ -14,7 +14,7 @@ xload outp outn gnd mixer_load
 .control
 set num_threads=1
 set units=radians
-* 10 mhz steps, so 2.44 ghz is point 144
+* 10 MHz steps, so 2.44 GHz is point 144
 ac lin 501 1g 6g
 let vp = v(outp) - v(gnd)
 let vn = v(outn) - v(gnd)

@@ -100,7 +100,7 @@ def deck(title, includes, lines, control, solver=""):
 
 
 def simulate(folder, stem, title, includes, lines, control, outputs):
-    # klu with more newton steps finds the operating point without gmin stepping, three times faster;
+    # klu with more newton steps finds the operating point without gmin stepping, three times faster.
     # it has no noise analysis, so the noise runs switch back to sparse
     for solver in (".option klu itl1=500", ""):
         try:

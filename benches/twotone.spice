@@ -15,7 +15,7 @@ xpkg src rfin emitter supply vcc gnd package
 xdut rfin emitter outp outn vcc gnd bolsplit
 xload outp outn gnd mixer_load
 
-* klu, since the sparse solver's pivot order at typ made each step 25 times slower
+* klu, since the sparse solver's pivot order at typ made the run over ten times slower
 .option klu
 
 .control
