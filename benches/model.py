@@ -189,28 +189,27 @@ def main():
     parents = parent_text(whole, netlist)
     (folder / "model_parents.spice").write_text(parents)
     includes = [header, "model_cells.spice", "model_parents.spice", ROOT / FIXTURE]
-    fixture = ["vsup supply 0 dc {vdd}".replace("{vdd}", f"{vdd:.6g}"), "xsrc emf src rfsource",
+    fixture = [f"vsup supply 0 dc {vdd:.6g}", "xsrc emf src rfsource",
                "xpkg src rfin emitter supply vcc gnd package", f"{DUT} rfin emitter outp outn vcc gnd {TOP}",
                "xload outp outn gnd mixer_load"]
-    source290 = ["let dtsource = 16.85 - @r.xsrc.rs[temp]", "alter @r.xsrc.rs[dtemp] = dtsource"]
 
     # core: the whole amplifier, from the source and from a current at each core element
     drives = {"source": []} | {name: injection(core[name], name) for name in core}
     core_plots = {}
     for drive, lines in drives.items():
-        cells = text
-        owner = core["q1"]["owner"]
-        if lines:
-            cells = with_lines(text, owner, lines)
+        cells = with_lines(text, core[drive]["owner"], lines) if lines else text
         (folder / "model_cells.spice").write_text(cells)
         source = "vemf emf 0 dc 0 ac 1" if drive == "source" else "vemf emf 0 dc 0 ac 0"
         control = ["op", "write model_op.raw"] if drive == "source" else []
         control += ac_runs(f"core_{drive}", saved)
         outputs = [f"core_{drive}_{k}.raw" for k in range(len(SWEEPS))]
+        deck_includes = includes
         if drive == "source":
-            control += [*source290, "option sparse", f"noise v(xdut.colp, xdut.coln) vemf {BAND}", "setplot previous", "write core_noise.raw onoise_spectrum"]
+            # the source held at 290 K for the noise run, as in the noise bench
+            deck_includes = includes + [ROOT / "benches" / "source290.inc"]
+            control += ["option sparse", f"noise v(xdut.colp, xdut.coln) vemf {BAND}", "setplot previous", "write core_noise.raw onoise_spectrum"]
             outputs += ["model_op.raw", "core_noise.raw"]
-        simulate(folder, f"core_{drive}", f"model: core, driven from {drive}", includes, fixture + [source], control, outputs)
+        simulate(folder, f"core_{drive}", f"model: core, driven from {drive}", deck_includes, fixture + [source], control, outputs)
         core_plots[drive] = read_runs(folder, f"core_{drive}")
     bias = {name: values[0].real for name, values in read_raw(folder / "model_op.raw").items() if name.startswith("v(")}
     bias = {name[2:-1]: value for name, value in bias.items()}
@@ -266,9 +265,10 @@ def main():
 
     every = {**core, **buffer}
     gains, currents = coefficients(folder, header, bias, every)
-    core_noise = read_raw(folder / "core_noise.raw")["onoise_spectrum"].real ** 2
-    buffer_noise = read_raw(folder / "buffer_noise.raw")["onoise_spectrum"].real ** 2
-    band = core_plots["source"]["frequency"][: len(core_noise)]
+    core_noise, buffer_noise = (read_raw(folder / f"{block}_noise.raw") for block in ("core", "buffer"))
+    band = core_noise["frequency"].real
+    if not np.allclose(buffer_noise["frequency"].real, band):
+        raise ValueError("the core and buffer noise runs have different frequencies")
 
     parameters = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "temp": temp,
@@ -287,7 +287,8 @@ def main():
                        **{d: pairs(differential[d]) for d in buffer}},
         },
         "transistors": {"gain": pairs(core_plots["source"]["v(outp)"] - core_plots["source"]["v(outn)"])},
-        "noise": {"frequency": [float(f) for f in band], "core_v2": pairs(core_noise), "buffer_v2": pairs(buffer_noise)},
+        "noise": {"frequency": [float(f) for f in band], "core_v2": pairs(core_noise["onoise_spectrum"].real ** 2),
+                  "buffer_v2": pairs(buffer_noise["onoise_spectrum"].real ** 2)},
         "currents_ma": {name: value * 1e3 for name, value in currents.items()},
     }
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))

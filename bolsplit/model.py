@@ -121,10 +121,10 @@ class Amplifier:
             terms[name] = self.buffer_output[name](f3) * self.third_current(name, f1, f2)
         return terms
 
-    def iip3_dbm(self, f1=F1, f2=F2, terms=None):
+    def iip3_dbm(self, f1=F1, f2=F2):
         # the tones of emf amplitude v meet the products where |h1| v = 3/4 |h3| v^3
         h1 = abs(self.gain(f1)) * 0.5
-        h3 = abs(sum((terms or self.third_terms(f1, f2)).values()))
+        h3 = abs(sum(self.third_terms(f1, f2).values()))
         return intercept_dbm(h1, h3)
 
     def term_iip3_dbm(self, f1=F1, f2=F2):
@@ -181,7 +181,8 @@ def figures(parameters):
         "model_imbalance_db": max(imbalance_db(amplifier, f) for f in points),
     }
     if "noise" in parameters:
-        out["model_nf_db"] = max(noise_figure_db(parameters, amplifier, f) for f in points if f in parameters["noise"]["frequency"])
+        noise_points = [f for f in parameters["noise"]["frequency"] if BAND[0] - 1 <= f <= BAND[1] + 1]
+        out["model_nf_db"] = max(noise_figure_db(parameters, amplifier, f) for f in noise_points)
     terms = amplifier.term_iip3_dbm(F1, F2)
     return out, terms, amplifier
 
