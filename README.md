@@ -85,7 +85,7 @@ The model is the small-signal limit, and it lies within 0.3 dB of the -36 dBm ru
 | Command | What it does |
 |---|---|
 | `make sim CORNER=slow TEMP=85 JOBS=2` | runs every bench at one corner (CORNER defaults to typ, TEMP to the corner's own), JOBS benches at a time on one core each (default 2), each into `build/sim/CORNER/BENCH` (`CORNER_TEMP` with TEMP). Each bench's figures are printed as it ends, then a summary table, and a bench that fails or prints no figure fails the command. One run of `make sim CORNER=typ JOBS=2` with the model bench took 3 min 52 s, the longest bench (tran) 82 s |
-| `make test` | draws the core, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (13 min 41 s on 8 cores, 73 CPU-minutes, in one run of `.ci/run` on a fresh clone) |
+| `make test` | draws the core, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (14 min 7 s on 8 cores, 79 CPU-minutes, in one run of `.ci/run` on a fresh clone) |
 | `make layout` | draws lna_core into `build/layout/lna_core.gds` and `doc/lna_core_layout.png` |
 | `make model CORNER=typ` | runs the model bench at one corner into `build/model/CORNER` and prints the model's parameters, its figures and the terms of its IIP3 (Q1, the conversion, the buffer), about 1 CPU-minute |
 | `make twotone CORNER=typ JOBS=2` | runs the transistor two-tone at -30 and -36 dBm a tone and records it in `doc/twotone.csv` and `doc/twotone.md`, failures too, about 4 minutes on 2 cores |
