@@ -1,8 +1,5 @@
 * bolsplit ac, gain, input match and balance over the band
-.include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
-.include ../circuit/ptat_bias.spice
-.include ../circuit/ef_buffer.spice
 .include package.spice
 
 vsup supply 0 dc {vdd}

@@ -1,5 +1,4 @@
 * bolsplit curves for the datasheet, gain, match and balance from 1 to 6 GHz
-.include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
 

@@ -1,5 +1,4 @@
 * bolsplit idle state after a supply ramp: power, collector-emitter voltages, branch currents
-.include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
 

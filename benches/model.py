@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from bolsplit.model import figures
 from bolsplit.raw import read_raw
-from bolsplit.tian import flat_name, instance, paths, subcircuits
+from bolsplit.tian import flat_name, instance, joined_lines, paths, subcircuits
 from loop import FIXTURE, PARENTS, TOP, parent_text, run, schematic_text, spiceinit
 
 DUT = "xdut"
@@ -21,6 +21,8 @@ SWEEPS = [BAND, "lin 3 4.864g 4.896g", "lin 3 1k 16meg"]
 # elements: collector, base and emitter nets in their block's cell, any emitter where none is given
 CORE = {"q1": ("c1", "b1", None), "q2": ("colp", "b", "e2"), "q4": ("coln", "b", "e4r")}
 BUFFER = {"fp": ("col", "inp", "outp"), "fn": ("col", "inn", "outn")}
+# the buffer's inputs and the nets that drive them in the buffer runs
+INPUTS = {"inp": "bufp", "inn": "bufn"}
 # the core's load resistors, as the source of the buffer bench
 DRIVE_OHM = 80
 TONE_HZ = 200e6
@@ -87,6 +89,72 @@ def with_lines(text, owner, lines):
             name = None
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def with_body(text, owner, body):
+    out, name = [], None
+    for line in joined_lines(text):
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            name = words[1]
+            if name == owner:
+                out += [line, *body]
+                continue
+        elif words[:1] == [".ends"]:
+            name = None
+        if name != owner:
+            out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def buffer_nets(schematic):
+    # nets of the flat top that only the buffer reaches, its inputs left out
+    found = paths(schematic, TOP, "ef_buffer")
+    if len(found) != 1:
+        raise ValueError(f"{TOP} holds {len(found)} instances of ef_buffer")
+    ports, body = schematic["ef_buffer"]
+    nets = set(ports) | {net for call in map(instance, body) if call for net in call[1]}
+    shared = {net for call in map(instance, schematic[TOP][1]) if call and call[0] != found[0][0] for net in call[1]}
+    return {flat_name(schematic, TOP, found[0], net) for net in nets - set(INPUTS)} - shared
+
+
+def moved_inputs(whole, schematic, buffer):
+    # the top's body with the buffer's inputs on the drive nets, as the nodes of the ef_buffer instance
+    # of a hierarchical top, or as the follower bases of a flat one
+    flat = {element["owner"] for element in buffer.values()} == {TOP}
+    if flat:
+        for call in map(instance, schematic["ef_buffer"][1]):
+            if call and set(call[1]) & set(INPUTS) and not (call[2] == "npn13g2" and tuple(call[1][:3]) in BUFFER.values()):
+                raise ValueError(f"{call[0]} of ef_buffer is on its inputs and is no follower, so a flat top cannot move it")
+        moves = {("npn13g2", *device[:3]): {2: INPUTS[BUFFER[name][1]]} for name, element in buffer.items() for device in element["devices"]}
+        expected = sum(len(element["devices"]) for element in buffer.values())
+        # wiring from an input to a net of the buffer moves with the buffer, since the buffer's response
+        # is taken per volt at its inputs. the core keeps the rest of the wiring on colp and coln
+        inputs = {device[1]: INPUTS[BUFFER[name][1]] for name, element in buffer.items() for device in element["devices"]}
+        own = buffer_nets(schematic)
+    else:
+        ports = whole["ef_buffer"][0]
+        moves = {"ef_buffer": {1 + ports.index(port): net for port, net in INPUTS.items()}}
+        expected = 1
+    moved, count = [], 0
+    for line in whole[TOP][1]:
+        call = instance(line)
+        key = call and ((call[2], *call[1][:3]) if flat else call[2])
+        words = line.split()
+        if key in moves:
+            for place, net in moves[key].items():
+                words[place] = net
+            line = " ".join(words)
+            count += 1
+        elif flat and words[0].lower().startswith("c") and len(words) >= 4:
+            ends = [word.lower() for word in words[1:3]]
+            if any(end in inputs for end in ends) and any(end in own for end in ends):
+                words[1:3] = [inputs.get(end, end) for end in ends]
+                line = " ".join(words)
+        moved.append(line)
+    if count != expected:
+        raise ValueError(f"moved the buffer's inputs on {count} lines of {TOP}, expected {expected}")
+    return moved
 
 
 def injection(element, name, amplitude=1.0):
@@ -216,33 +284,30 @@ def main():
     frequency = core_plots["source"]["frequency"]
 
     # buffer: its inputs moved off the core to two sources of the core's load resistance at the core's idle level
-    ports, body = whole[TOP]
-    moved = []
-    for line in body:
-        call = instance(line)
-        if call and call[2] == "ef_buffer":
-            line = line.replace(" colp coln ", " bufp bufn ", 1)
-        moved.append(line)
+    ports = whole[TOP][0]
     levels = {side: bias[f"{DUT}.col{side}"] - bias["gnd"] for side in "pn"}
-    buffer_parents = parent_text({**whole, TOP: (ports, moved + [
+    body = moved_inputs(whole, schematic, buffer) + [
         f"rdrp drvp bufp {DRIVE_OHM} noisy=0", f"vdrp drvp gnd dc {levels['p']:.9g} ac 0",
-        f"rdrn drvn bufn {DRIVE_OHM} noisy=0", f"vdrn drvn gnd dc {levels['n']:.9g} ac 0"])}, netlist)
-    if " bufp bufn " not in buffer_parents:
-        raise ValueError("no ef_buffer instance on colp and coln in the top cell")
+        f"rdrn drvn bufn {DRIVE_OHM} noisy=0", f"vdrn drvn gnd dc {levels['n']:.9g} ac 0"]
+    if TOP in netlist:
+        buffer_text, buffer_parents = with_body(text, TOP, body), parents
+    else:
+        buffer_text, buffer_parents = text, parent_text({**whole, TOP: (ports, body)}, netlist)
     buffer_includes = [header, "model_cells.spice", "model_buffer_parents.spice", ROOT / FIXTURE]
-    moved_buffer = elements(netlist, schematic, {**whole, TOP: (ports, moved)}, "ef_buffer", BUFFER)
+    moved_buffer = {name: {**element, "nodes": [[c, f"{DUT}.{INPUTS[BUFFER[name][1]]}", e, s] for c, _, e, s in element["nodes"]]}
+                    for name, element in buffer.items()}
     (folder / "model_buffer_parents.spice").write_text(buffer_parents)
     buffer_saved = sorted(set(vectors([moved_buffer])) | {f"v({DUT}.bufp)", f"v({DUT}.bufn)"})
     buffer_plots = {}
     for drive in ["inp", "inn"] + list(buffer):
-        cells = text
+        cells = buffer_text
         control = []
         if drive == "inp":
             control = [f"alter @v.{DUT}.vdrp[acmag] = 1"]
         elif drive == "inn":
             control = [f"alter @v.{DUT}.vdrn[acmag] = 1"]
         else:
-            cells = with_lines(text, buffer[drive]["owner"], injection(buffer[drive], drive))
+            cells = with_lines(buffer_text, buffer[drive]["owner"], injection(buffer[drive], drive))
         (folder / "model_cells.spice").write_text(cells)
         control += ac_runs(f"buffer_{drive}", buffer_saved)
         outputs = [f"buffer_{drive}_{k}.raw" for k in range(len(SWEEPS))]

@@ -1,5 +1,4 @@
 * bolsplit noise figure over the band, 290 K source
-.include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
 

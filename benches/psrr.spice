@@ -1,5 +1,4 @@
 * bolsplit supply rejection at 2.44 GHz, differential gain over the differential output per volt on the supply pin
-.include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
 

@@ -1,5 +1,4 @@
 * bolsplit s-parameters 0.1 to 20 GHz, single-ended input, both outputs
-.include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
 

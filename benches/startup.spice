@@ -1,5 +1,4 @@
 * bolsplit start-up on a linear supply ramp of tramp, without the package inductors
-.include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 
 .param tramp=10u

@@ -1,5 +1,4 @@
 * bolsplit transient: supply ramp, quiet interval, then a -40 dBm tone at 2.44 GHz
-.include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
 

@@ -1,5 +1,4 @@
 * bolsplit two-tone at 2.432 and 2.448 GHz, ptone dBm of available power a tone
-.include ../circuit/lna_core.spice
 .include ../circuit/bolsplit.spice
 .include package.spice
 

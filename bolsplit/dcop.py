@@ -14,12 +14,12 @@ CURRENT = re.compile(r"^i\(@(q\S+)\[ic\]\)$")
 def devices(listing):
     found = {}
     for name, collector, base, emitter, rest in DEVICE.findall(Path(listing).read_text()):
-        found[name.lower()] = (collector.lower(), emitter.lower(), "npn13g2" in rest.lower())
+        found[name.lower()] = (collector.lower(), base.lower(), emitter.lower(), "npn13g2" in rest.lower())
     return found
 
 
 def transistors(listing):
-    found = {name: (collector, emitter) for name, (collector, emitter, npn13g2) in devices(listing).items() if npn13g2}
+    found = {name: (collector, base, emitter) for name, (collector, base, emitter, npn13g2) in devices(listing).items() if npn13g2}
     if not found:
         raise ValueError(f"{listing}: no npn13G2 in the expanded netlist")
     return found
@@ -36,7 +36,12 @@ def node_voltage(plot, node):
 
 def collector_emitter(transistors, plot):
     return {name: node_voltage(plot, collector) - node_voltage(plot, emitter)
-            for name, (collector, emitter) in transistors.items()}
+            for name, (collector, _, emitter) in transistors.items()}
+
+
+def collector_base(transistors, plot):
+    return {name: node_voltage(plot, collector) - node_voltage(plot, base)
+            for name, (collector, base, _) in transistors.items()}
 
 
 def collector_currents(plot):
@@ -50,7 +55,7 @@ def check_devices(listing, currents):
     # a listing or raw file cut short misses devices that the other one holds
     listed = devices(listing)
     unlisted = sorted(set(currents) - set(listed))
-    unsaved = sorted(name for name, (_, _, npn13g2) in listed.items() if npn13g2 and name not in currents)
+    unsaved = sorted(name for name, (_, _, _, npn13g2) in listed.items() if npn13g2 and name not in currents)
     if unlisted or unsaved:
         raise ValueError(f"the listing and the raw file disagree: {len(unlisted)} devices not listed "
                          f"({', '.join(unlisted[:3])}), {len(unsaved)} without a current ({', '.join(unsaved[:3])})")
@@ -70,7 +75,7 @@ def same_net(node, net):
 
 
 def collector_current(listing, currents, net):
-    members = [currents[name] for name, (collector, _) in transistors(listing).items() if same_net(collector, net)]
+    members = [currents[name] for name, (collector, _, _) in transistors(listing).items() if same_net(collector, net)]
     if not members:
         raise ValueError(f"no npn13G2 has its collector on {net!r}")
     return sum(members)
@@ -78,7 +83,7 @@ def collector_current(listing, currents, net):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m bolsplit.dcop",
-                                     description="highest collector-emitter voltage and group currents at the end of a transient")
+                                     description="highest collector-emitter voltage, lowest collector-base voltage and group currents at the end of a transient")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--group", action="append", default=[], metavar="NAME=PATTERN",
                         help="print NAME as the summed collector current in mA of devices whose name holds PATTERN")
@@ -97,12 +102,17 @@ def main():
     plot = read_raw(folder / "dc.raw")
     currents = collector_currents(plot)
     check_devices(folder / "listing.txt", currents)
-    voltages = collector_emitter(transistors(folder / "listing.txt"), plot)
+    found = transistors(folder / "listing.txt")
+    voltages = collector_emitter(found, plot)
     worst = max(voltages, key=voltages.get)
+    junctions = collector_base(found, plot)
+    lowest = min(junctions, key=junctions.get)
     sums = [(name, collector_current(folder / "listing.txt", currents, net)) for name, _, net in nets]
     sums += [(name, group_current(currents, pattern.lower())) for name, _, pattern in groups]
     print(f"# highest vce in {worst} of {len(voltages)} devices")
     print(f"vce_max_v = {voltages[worst]:.6g}")
+    print(f"# lowest vcb in {lowest}")
+    print(f"vcb_min_v = {junctions[lowest]:.6g}")
     for name, current in sums:
         print(f"{name} = {current * 1e3:.6g}")
 

@@ -45,7 +45,9 @@ def instance(line):
 
 
 def paths(cells, top, target):
-    # instance paths from top down to every instance of target
+    # instance paths from top down to every instance of target, the empty path when top is target
+    if top == target:
+        return [[]]
     found = []
     for call in map(instance, cells[top][1]):
         if call is None:
@@ -87,6 +89,7 @@ def find_break(netlist, schematic, cell, base, emitter=None, towards=None):
             raise ValueError(f"the netlist has no subcircuit {cell}, and {len(hosts)} of its flat cells hold {cell} in the schematics")
         owner, path = hosts[0]
         nets = tuple(net and flat_name(schematic, owner, path, net) for net in (base, emitter))
+        towards = towards and tuple(flat_name(schematic, owner, path, net) for net in towards)
     ports, body = netlist[owner]
     if nets[0] in ports:
         raise ValueError(f"the break net {nets[0]} is a port of {owner}")

@@ -12,7 +12,7 @@ xcin rfin b1 cap_cmim w=81.6u l=81.6u
 xrb1 vbias b1 gnd rppd w=0.5u l=9.57u
 * 0.39 pF to the foot of re1 sets re(zin) = wt*l1 = 50 ohm
 * together with the charge of q1 and the wiring on b1
-xc1 b1 emitter cap_cmim w=16u l=16u
+xc1 emitter b1 cap_cmim w=16u l=16u
 
 * q1 as 32 units at 125 uA
 * 64 ohm a unit makes re1 2 ohm
@@ -91,12 +91,18 @@ xc2 b c1 cap_cmim w=10.9u l=10.9u
 
 * balance
 * the collector-base junctions of q2 and q4 load node b, which then follows the q4 side.
-* four Nx=7 dummies add the same junction from colp to b, and the correction tracks the
-* hbt corner and the collector bias as the error does.
-xqbal1 colp b b gnd npn13G2 Nx=7
-xqbal2 colp b b gnd npn13G2 Nx=7
-xqbal3 colp b b gnd npn13G2 Nx=7
-xqbal4 colp b b gnd npn13G2 Nx=7
+* four nx=8 dummies add the same junction from colp to b, so the correction tracks the
+* hbt corner and the collector bias as the error does. four more on coln alone give
+* coln the same collector-substrate load. 32 fingers centre the extracted ip within
+* 0.08 dB over the corners, 30 left skew_hot at 0.15 dB.
+xqbal1 colp b b gnd npn13G2 Nx=8
+xqbal2 colp b b gnd npn13G2 Nx=8
+xqbal3 colp b b gnd npn13G2 Nx=8
+xqbal4 colp b b gnd npn13G2 Nx=8
+xqcs1 coln coln coln gnd npn13G2 Nx=8
+xqcs2 coln coln coln gnd npn13G2 Nx=8
+xqcs3 coln coln coln gnd npn13G2 Nx=8
+xqcs4 coln coln coln gnd npn13G2 Nx=8
 
 * 10 kohm node b feed, which carries only the q2 and q4 base currents
 xrb vcasc b gnd rppd w=0.5u l=19.42u
@@ -173,7 +179,8 @@ xrb3 vbias b3 gnd rppd w=0.5u l=9.57u
 xcb3 b3 gnd cap_cmim w=26u l=26u
 
 * array end dummies
-* ten npn13G2 units with their resistors close the q1 and q3 rows, so the edge units see the same neighbours
+* ten npn13G2 units with their resistors close the q1 and q3 rows, so the edge units see the same neighbours,
+* and one holds the centre of the array
 xqdum_01 gnd gnd edum_01 gnd npn13G2 Nx=1
 xredum_01 edum_01 gnd gnd rppd w=4u l=0.72u
 xqdum_02 gnd gnd edum_02 gnd npn13G2 Nx=1
@@ -194,6 +201,8 @@ xqdum_09 gnd gnd edum_09 gnd npn13G2 Nx=1
 xredum_09 edum_09 gnd gnd rppd w=4u l=0.72u
 xqdum_10 gnd gnd edum_10 gnd npn13G2 Nx=1
 xredum_10 edum_10 gnd gnd rppd w=4u l=0.72u
+xqdum_11 gnd gnd edum_11 gnd npn13G2 Nx=1
+xredum_11 edum_11 gnd gnd rppd w=4u l=0.72u
 
 * 10 pF on e4 lowers the base impedance of q4
 xc0 e4 gnd cap_cmim w=81.6u l=81.6u
@@ -204,11 +213,14 @@ xre4 e4r e4 gnd rppd w=8u l=0.65u
 xc4 b e4 cap_cmim w=10.9u l=10.9u
 
 * loads
-* 80 ohm for about 21 dB with the buffer
-xrlp vl colp gnd rppd w=4u l=0.963u
-xrln vl coln gnd rppd w=4u l=0.963u
-* 35 ohm common resistor, which drops 0.6 V ptat with the loads
-xrcm vcc vl gnd rppd w=8u l=0.82u
+* 80 ohm for about 22 dB with the buffer
+* 6.5 um wide for 5.1 mA at fast on the contact bars
+xrlp vl colp gnd rppd w=6.5u l=1.735u
+xrln vl coln gnd rppd w=6.5u l=1.735u
+* 20 ohm common resistor, which drops 0.48 V ptat with the loads at 27 C.
+* 35 ohm left q2 and q4 forward biased by 0.09 V at 2.25 V and 85 C, and the tails reach
+* 1.43 V collector to emitter at 2.75 V and -40 C with 20 ohm. 12 um wide for 10.2 mA at fast.
+xrcm vcc vl gnd rppd w=12u l=0.655u
 * 3 pF holds vl at ac ground from well below the band
 xcvl vl gnd cap_cmim w=45u l=45u
 .ends bcd_core

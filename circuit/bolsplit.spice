@@ -1,3 +1,7 @@
+.include lna_core.spice
+.include ptat_bias.spice
+.include ef_buffer.spice
+
 .subckt bolsplit rfin emitter outp outn vcc gnd
 xcore rfin emitter colp coln vbias vcc gnd lna_core
 xbias vbias vtail vcc gnd ptat_bias

@@ -1,8 +1,8 @@
 .subckt ef_buffer inp inn outp outn vtail vcc gnd
 
 * collector supply
-* 255 ohm drops 0.51 V at 2 mA, tracking the core's load drop
-xrdrop vcc col gnd rppd w=4u l=3.66u
+* 197 ohm drops 0.39 V at 2 mA, tracking the core's load drop
+xrdrop vcc col gnd rppd w=4u l=2.77u
 * 1.9 pF holds the collectors at ac ground
 xcdec col gnd cap_cmim w=36u l=36u
 
@@ -38,10 +38,15 @@ xqtn6 outn tbn ten gnd npn13G2 Nx=1
 xqtn7 outn tbn ten gnd npn13G2 Nx=1
 xqtn8 outn tbn ten gnd npn13G2 Nx=1
 
-* wiring
-xcpip inp gnd cparasitic c=2f
-xcpin inn gnd cparasitic c=2f
-xcpop outp gnd cparasitic c=8f
-xcpon outn gnd cparasitic c=8f
+* tail row end dummies
+* four npn13G2 units close the two tail rows, each with its emitter on a resistor of the tail emitter size
+xqdum_1 gnd gnd edum_1 gnd npn13G2 Nx=1
+xredum_1 edum_1 gnd gnd rppd w=4u l=1.274u
+xqdum_2 gnd gnd edum_2 gnd npn13G2 Nx=1
+xredum_2 edum_2 gnd gnd rppd w=4u l=1.274u
+xqdum_3 gnd gnd edum_3 gnd npn13G2 Nx=1
+xredum_3 edum_3 gnd gnd rppd w=4u l=1.274u
+xqdum_4 gnd gnd edum_4 gnd npn13G2 Nx=1
+xredum_4 edum_4 gnd gnd rppd w=4u l=1.274u
 
 .ends ef_buffer

@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan of bolsplit was reviewed before design work by reviewers who had no part in it, in two rounds, and later by a second reading of the plan and the specification. Each finding below gives the case that failed, its severity, the fix that the design carries and the test or run that covers it. "Not yet run" marks a test that belongs to a part that is not built yet. The pending list (``signoff/pending``) holds the same items until they run.
+The plan of bolsplit was reviewed before design work by reviewers who had no part in it, in two rounds, and later by a second reading of the plan and the specification. Once the specification stood, the drawn core was read as at a layout review, with short runs on its extracted netlist. Each finding below gives the case that failed, its severity, the fix that the design carries and the test or run that covers it. "Not yet run" marks a test that belongs to a part that is not built yet. The pending list (``signoff/pending``) holds the same items until they run.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +38,7 @@ The plan of bolsplit was reviewed before design work by reviewers who had no par
    * - 5
      - With Q1 at an effective transit frequency of 15 to 30 GHz the input cannot resonate within the bondwires that a package gives, and S11 reaches -4.4 dB.
      - serious
-     - Q1's effective transit frequency is set by its MIM C1, returned to the foot of RE1, with the DC block counted in the resonance. The transistor's own charge and its collector-base (Miller) capacitance add about 1.4 pF of input capacitance, so C1 was 1.1 pF rather than the plan's 1.9 pF on the schematic. On the drawn core, whose wiring adds to the input capacitance, C1 is 0.39 pF and L0 is 2.9 nH (row 28).
+     - Q1's effective transit frequency is set by its MIM C1, returned to the foot of RE1, with the DC block counted in the resonance. The transistor's own charge and its collector-base (Miller) capacitance add about 1.4 pF of input capacitance, so C1 was 1.1 pF rather than the plan's 1.9 pF on the schematic. On the drawn core, whose wiring adds to the input capacitance, C1 is 0.39 pF and L0 is 2.9 nH (row S13).
      - ac bench, s11_db at every corner, with L0 and L1 stated in the README.
    * - 6
      - With the kit's VBE slope a PTAT drop over-compensates, and VCE of Q2 reaches 1.52 V at 2.75 V and -40 C.
@@ -87,67 +90,80 @@ The plan of bolsplit was reviewed before design work by reviewers who had no par
      - minor
      - Q2 and Q4 at Nx=10, the term carried in the budget.
      - noise bench at every corner.
-   * - 16
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
      - A small common-mode oscillation at 6 GHz is rejected by the one-bin DFT of the tran bench, and no other bench can show it.
      - serious
      - The tone measurement takes the peak-to-peak swing of outp, outn and vcc against gnd late in the quiet interval and prints no gain when any exceeds 1 mV.
      - Row quiet (tran.quiet_pp_mv) of the project's configuration at every corner, and ``tests/test_tone.py`` with a 6 GHz ripple on each pin.
-   * - 17
+   * - S2
      - Mismatch of the bias current lowers the collector drop, and a current 15 % low puts Q2 above 1.5 V at 2.75 V and -40 C. Mismatch runs judged only balance.
      - serious
      - The PTAT pair and the vbias replica are 32 unit instances each, the replica at a sixteenth of the core's density with a PTAT offset resistor that restores VT·ln(16). The full run gave a sigma of 2.6 % of the Q1 current over 30 samples.
      - Rows vce_mismatch (dc bench at 2.75 V over 30 samples) and bias_mismatch (sigma over mean of ic_q1_ma) of the project's configuration.
-   * - 18
+   * - S3
      - The outputs taken against package ground include the drop of Q1's signal current on the ground bonds, and read about 4 degrees high.
      - serious
      - vp and vn are the voltages from outp and outn to the IP's gnd pin, and the mixer load returns to that pin.
      - ``benches/ac_measure.inc``, and the known-answer decks whose ground pin moves.
-   * - 19
+   * - S4
      - On the 1 ms supply ramp ptat_bias loses headroom between 1.8 and 2.2 V of supply and regulates upwards: a core unit reaches 636 uA, four times its final value, and ngspice stops at the fast and slow_hot corners.
      - serious
      - ptat_bias fails low when its headroom runs out (see the design note on the low-supply overshoot).
      - Rows startup and startup_current on all three ramps at every corner, and the project row overshoot (peak supply current over its final value during each ramp).
-   * - 20
+   * - S5
      - The outputs sit 54 mV apart at idle, because Q1 carries 3.89 mA and Q3 3.22 mA into equal loads. The mixer takes it as an offset of its RF pair.
      - serious
      - Q3 is 32 units like Q1, C4 equals C2, and Q3's emitter units add back the DC drop of L1 under Q1.
      - dc bench, offset_mv and cm_v, and the project row offset (within 5 mV) at every corner.
-   * - 21
+   * - S6
      - At the crossing of hbt at wcs against res and cap at bcs (2.25 V, 85 C) the balance leans on a MIM against Q2's collector-base capacitance, and one of 30 mismatch samples reads 1.008 dB.
      - serious
      - The correction is four npn13G2 dummies whose collector-base junctions, from colp to node B, track the error in kind and bias. Q3's base is held at AC ground.
      - Corner skew_hot of the project's configuration, rows imbalance_skew and phase_skew over 30 samples.
-   * - 22
+   * - S7
      - One mismatch sample at the same crossing finds no operating point, and its fallback transient stops after 9 CPU-minutes.
      - serious
      - The solution exists (a ramp transient and two other solver settings agree within a microvolt), so the solver lost it. The redesigned core converges in every sample, and every run carries a teraohm shunt on each node, which took the operating point of 75 mismatch draws at six corners to at most 8 s.
      - Rows imbalance_skew and phase_skew keep the sample. Design note on the mismatch sample's operating point.
-   * - 23
+   * - S8
      - VCE is highest at the crossing of hbt at bcs against res and cap at wcs, 2.75 V and -40 C, above the worst locked corner.
      - minor
      - Recorded, no change needed while the figure stays under 1.5 V.
      - One run of the dc bench's 30 samples there, in the design note on the crossings.
-   * - 24
+   * - S9
      - The VCE and group-current measurement and the Tian phase margin have no known-answer tests.
      - serious
      - The phase margin arithmetic is in ``bolsplit/tian.py``. Groups can be taken by collector net, which holds on the extracted core too.
      - ``tests/test_dcop.py`` and ``tests/test_tian.py``: known answers, worst first and last, missing and garbled inputs.
-   * - 25
+   * - S10
      - The loop benches copy the circuit: wrong loads on vbias, a fixed current on node B and an ideal bias in place of ptat_bias.
      - serious
      - Both benches break their loop inside the netlist of the whole amplifier that signoff hands over, after a supply ramp. On the extracted core the mirror loop then read 11 deg at fast_cold, which a 0.3 pF capacitor across the mirror's R_B copy cured.
      - Rows bias_loop and mirror_loop at every corner, on the extracted core.
-   * - 26
+   * - S11
      - Some rppd were sized for w + 0.006 um where the kit draws w + 0.012 um, and several sized devices have no reason beside them.
      - minor
      - Resized so that each comment is true, and reasons added.
      - Read of the netlists; the dc bench's currents.
-   * - 27
+   * - S12
      - Rollett K is computed by a hand-written formula, and se2gmm has changed between scikit-rf versions.
      - minor
      - K is scikit-rf's own stability figure of the mixed-mode network, and the package versions are pinned.
      - ``tests/test_rollett.py``, row stability.
-   * - 28
+   * - S13
      - The extracted core moved the noise figure from 2.40 to 2.82 dB and made the input reflection exceed one near 12.6 GHz (K below zero).
      - serious
      - C1 of 0.39 pF and L0 of 2.9 nH, retuned on the extracted netlist, and Q3's base at AC ground.

@@ -1,6 +1,8 @@
+import importlib.util
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -56,5 +58,13 @@ def figures(text):
 
 def module(name, *arguments, environment=None):
     clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    return subprocess.run(["python3", "-m", f"bolsplit.{name}", *map(str, arguments)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", f"bolsplit.{name}", *map(str, arguments)], cwd=ROOT,
                           capture_output=True, text=True, timeout=120, env={**clean, **(environment or {})})
+
+
+def bench(name):
+    # a command bench as a module, for its netlist steps
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    loaded = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loaded)
+    return loaded

@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from bolsplit.dcop import check_devices, collector_current, collector_currents, collector_emitter, group_current, same_net, transistors
+from bolsplit.dcop import check_devices, collector_base, collector_current, collector_currents, collector_emitter, group_current, same_net, transistors
 from bolsplit.raw import read_raw
 from helpers import ROOT, figures, module, ngspice, write_raw
 
@@ -14,6 +14,10 @@ FIRST, LAST = "q.xq1_01.qnpn13g2", "q.xq3_01.qnpn13g2"
 # final node voltages of the listing in dcop_listing.txt, and collector currents
 NODES = {"c1": 1.1, "e1": 0.1, "b1": 0.8, "c2": 1.1, "b2": 0.7, "c3": 1.6, "e3": 0.5, "b3": 1.2, "c4": 2.0, "b4": 0.7}
 CURRENTS = {FIRST: 1e-3, "q.xq1_02.qnpn13g2": 2e-3, LAST: 0.5e-3, "qother": 0.5e-3}
+
+
+# xq1_01 at 1 mA: 1.0 V on the collector, 0.1 V on the emitter and vt ln(ic/is) across the junction
+VCB_Q1_01 = 1.0 - 0.1 - 0.025852 * np.log(1e-3 / 1e-16)
 
 
 def vectors(nodes=NODES, currents=CURRENTS):
@@ -38,6 +42,7 @@ def test_stand_in_devices_in_ngspice(tmp_path):
     result = module("dcop", tmp_path, *GROUPS)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"vce_max_v": [pytest.approx(1.3, abs=1e-6)],
+                                      "vcb_min_v": [pytest.approx(VCB_Q1_01, abs=2e-3)],
                                       "ic_q1_ma": [pytest.approx(3.0, rel=1e-4)],
                                       "ic_q3_ma": [pytest.approx(0.5, rel=1e-4)]}
     assert "# highest vce in q.xq1_02.qnpn13g2 of 3 devices" in result.stdout
@@ -61,20 +66,34 @@ def test_worst_first_or_last(tmp_path, worst, nodes, binary):
     run_folder(tmp_path, {**NODES, **nodes}, binary=binary)
     result = module("dcop", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"vce_max_v": [pytest.approx(1.2, abs=1e-9)]}
+    assert figures(result.stdout)["vce_max_v"] == [pytest.approx(1.2, abs=1e-9)]
     assert f"# highest vce in {worst} of 3 devices" in result.stdout
+
+
+@pytest.mark.parametrize("lowest, nodes, vcb", [
+    (FIRST, {"b1": 1.2, "b3": 1.5}, -0.1),
+    (LAST, {"b1": 1.05, "b3": 1.65}, -0.05),
+])
+def test_lowest_vcb_first_or_last(tmp_path, lowest, nodes, vcb):
+    run_folder(tmp_path, {**NODES, **nodes})
+    result = module("dcop", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["vcb_min_v"] == [pytest.approx(vcb, abs=1e-9)]
+    assert f"# lowest vcb in {lowest}" in result.stdout
+    plot = read_raw(tmp_path / "dc.raw")
+    assert collector_base(transistors(tmp_path / "listing.txt"), plot)[lowest] == pytest.approx(vcb)
 
 
 def test_folder_from_environment(tmp_path):
     run_folder(tmp_path)
     result = module("dcop", *GROUPS, environment={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"vce_max_v": [pytest.approx(1.1)], "ic_q1_ma": [pytest.approx(3.0)],
+    assert figures(result.stdout) == {"vce_max_v": [pytest.approx(1.1)], "vcb_min_v": [pytest.approx(0.3)], "ic_q1_ma": [pytest.approx(3.0)],
                                       "ic_q3_ma": [pytest.approx(0.5)]}
 
 
 def failed(result):
-    return result.returncode != 0 and "vce_max_v" not in result.stdout
+    return result.returncode != 0 and "vce_max_v" not in result.stdout and "vcb_min_v" not in result.stdout
 
 
 @pytest.mark.parametrize("name", ["listing.txt", "dc.raw"])

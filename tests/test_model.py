@@ -6,6 +6,10 @@ import sys
 import pytest
 
 from bolsplit.model import F1, F2, Amplifier, Table, figures, intercept_dbm, load
+from bolsplit.tian import subcircuits
+from helpers import ROOT, bench
+
+CASES = ROOT / "tests" / "cases"
 
 FREQUENCY = [1e3, 8.0005e6, 16e6, 2.40e9, 2.416e9, 2.432e9, 2.44e9, 2.448e9, 2.464e9, 2.48e9, 4.864e9, 4.88e9, 4.896e9]
 
@@ -126,3 +130,67 @@ def test_cut_response_fails(tmp_path):
     path.write_text(json.dumps(parameters))
     result = subprocess.run([sys.executable, "-m", "bolsplit.model", str(path)], capture_output=True, text=True)
     assert result.returncode == 1 and "iip3_dbm" not in result.stdout
+
+
+def top_cases():
+    schematic = (CASES / "model_top.spice").read_text()
+    flat = (CASES / "model_top_flat.spice").read_text()
+    return schematic, flat
+
+
+def test_buffer_inputs_of_a_flat_top():
+    model = bench("model")
+    schematic, text = top_cases()
+    cells, flat = subcircuits(schematic), subcircuits(text)
+    whole = {**cells, **flat}
+    buffer = model.elements(flat, cells, whole, "ef_buffer", model.BUFFER)
+    assert {name: element["owner"] for name, element in buffer.items()} == {"fp": "bolsplit", "fn": "bolsplit"}
+    assert buffer["fp"]["nodes"] == [["xdut.xbuf_col", "xdut.colp", "outp", "gnd"]]
+    assert buffer["fn"]["devices"] == [("xbuf_col", "coln", "outn", "gnd", 2)]
+    assert model.buffer_nets(cells) == {"outp", "outn", "xbuf_col"}
+    moved = model.moved_inputs(whole, cells, buffer)
+    changed = [(old, new) for old, new in zip(flat["bolsplit"][1], moved) if old != new]
+    assert changed == [("Xbuf_xqfp xbuf_col colp outp gnd npn13g2 nx=2", "Xbuf_xqfp xbuf_col bufp outp gnd npn13g2 nx=2"),
+                       ("Xbuf_xqfn xbuf_col coln outn gnd npn13g2 nx=2", "Xbuf_xqfn xbuf_col bufn outn gnd npn13g2 nx=2"),
+                       ("Cw1 colp xbuf_col 4.6e-17", "Cw1 bufp xbuf_col 4.6e-17"),
+                       ("Cw3 colp outp 8.2e-16", "Cw3 bufp outp 8.2e-16")]
+    assert subcircuits(model.with_body(text, "bolsplit", moved))["bolsplit"][1] == moved
+
+
+def test_buffer_inputs_of_a_hierarchical_top():
+    model = bench("model")
+    cells = subcircuits(top_cases()[0])
+    buffer = model.elements(cells, cells, cells, "ef_buffer", model.BUFFER)
+    assert buffer["fp"]["owner"] == "ef_buffer"
+    assert buffer["fp"]["nodes"] == [["xdut.xbuf.col", "xdut.colp", "outp", "gnd"]]
+    moved = model.moved_inputs(cells, cells, buffer)
+    changed = [(old, new) for old, new in zip(cells["bolsplit"][1], moved) if old != new]
+    assert changed == [("xbuf colp coln outp outn vtail vcc gnd ef_buffer", "xbuf bufp bufn outp outn vtail vcc gnd ef_buffer")]
+
+
+def test_flat_top_with_another_load_on_the_buffer_inputs_fails():
+    model = bench("model")
+    schematic, text = top_cases()
+    cells = subcircuits(schematic.replace(".ends ef_buffer", "xcin inp gnd cap_cmim w=10u l=10u\n.ends ef_buffer"))
+    flat = subcircuits(text)
+    buffer = model.elements(flat, cells, {**cells, **flat}, "ef_buffer", model.BUFFER)
+    with pytest.raises(ValueError, match="xcin of ef_buffer"):
+        model.moved_inputs({**cells, **flat}, cells, buffer)
+
+
+def test_flat_top_without_a_follower_fails():
+    model = bench("model")
+    schematic, text = top_cases()
+    cells, flat = subcircuits(schematic), subcircuits(text.replace("Xbuf_xqfn xbuf_col coln", "Xbuf_xqfn xbuf_col vcc"))
+    with pytest.raises(ValueError, match="element fn"):
+        model.elements(flat, cells, {**cells, **flat}, "ef_buffer", model.BUFFER)
+
+
+def test_top_without_its_buffer_instance_fails():
+    model = bench("model")
+    cells = subcircuits(top_cases()[0])
+    buffer = model.elements(cells, cells, cells, "ef_buffer", model.BUFFER)
+    ports, body = cells["bolsplit"]
+    cells["bolsplit"] = (ports, [line for line in body if not line.startswith("xbuf")])
+    with pytest.raises(ValueError, match="on 0 lines"):
+        model.moved_inputs(cells, cells, buffer)

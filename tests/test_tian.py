@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bolsplit.tian import (crossings, find_break, measure, phase_margin, probe_runs, read_probe, return_ratio,
+from bolsplit.tian import (crossings, find_break, measure, paths, phase_margin, probe_runs, read_probe, return_ratio,
                            split_netlist, subcircuits)
 from helpers import ROOT, figures, module, ngspice, write_wrdata
 
@@ -164,34 +164,47 @@ def test_missing_file(tmp_path):
     assert "pm_deg" not in result.stdout
 
 
-def two_pole_deck(tmp_path, sign):
+def two_pole_deck(tmp_path, sign, flat=False):
+    # the loop alone, or flattened into a top as an extractor writes it, probed as the loop bench probes it
     text = (CASES / "tian_two_pole.spice").read_text()
+    schematic, top, stand_in = subcircuits(text), "two_pole", []
+    if flat:
+        schematic.update(subcircuits((CASES / "tian_two_pole_top.spice").read_text()))
+        text = (CASES / "tian_two_pole_top_flat.spice").read_text()
+        top, stand_in = "loop_top", [".subckt npn13G2 c b e s", *schematic["npn13g2"][1], ".ends npn13G2"]
     cells = subcircuits(text)
-    owner, net, device = find_break(cells, {}, "two_pole", "fb", "gnd")
+    owner, net, device = find_break(cells, schematic, "two_pole", "fb", "gnd")
+    found = paths({**schematic, **cells}, top, owner)
+    assert len(found) == 1
     (tmp_path / "cell.spice").write_text(split_netlist(text, owner, net, device))
     (tmp_path / "loop.sp").write_text("\n".join([
         "two-pole loop, tian probe at fb",
         f".param gsign={sign}",
+        *stand_in,
         ".include cell.spice",
-        "x1 0 two_pole",
+        f"x1 0 {top}",
         ".control",
         "set num_threads=1",
-        *probe_runs("x1", net, "loop"),
+        *probe_runs(".".join(["x1"] + found[0]), net, "loop"),
         ".endc",
         ".end",
         ""]))
     ngspice(tmp_path / "loop.sp", tmp_path)
+    return owner, net
 
 
-def test_probe_in_ngspice(tmp_path):
-    two_pole_deck(tmp_path, 1)
+@pytest.mark.parametrize("flat", [False, True])
+def test_probe_in_ngspice(tmp_path, flat):
+    owner, net = two_pole_deck(tmp_path, 1, flat)
+    assert (owner, net) == (("loop_top", "x1_fb") if flat else ("two_pole", "fb"))
     margin, cross = measure(tmp_path, "loop")
     assert margin == pytest.approx(57.37, abs=0.05)
     assert cross == pytest.approx(1.041e6, rel=0.005)
 
 
-def test_positive_feedback_in_ngspice(tmp_path):
-    two_pole_deck(tmp_path, -1)
+@pytest.mark.parametrize("flat", [False, True])
+def test_positive_feedback_in_ngspice(tmp_path, flat):
+    two_pole_deck(tmp_path, -1, flat)
     with pytest.raises(ValueError, match="not a negative feedback"):
         measure(tmp_path, "loop")
 
@@ -278,3 +291,62 @@ def test_split_moves_the_whole_fan_out():
 def test_fan_out_without_its_resistor(towards):
     with pytest.raises(ValueError, match="expected npn13G2 bases"):
         find_break(mirror_cells(), {}, "followers", "fb", towards=towards)
+
+
+def top_schematic():
+    return subcircuits((CASES / "tian_mirror.spice").read_text() + (CASES / "tian_top.spice").read_text())
+
+
+def flat_top():
+    return subcircuits((CASES / "tian_top_flat.spice").read_text())
+
+
+def test_top_is_its_own_path():
+    assert paths(top_schematic(), "top", "top") == [[]]
+    assert paths(top_schematic(), "top", "mirror") == [["xc", "xm"]]
+
+
+def test_break_in_a_flat_top():
+    flat = flat_top()
+    owner, net, device = find_break(flat, top_schematic(), "mirror", "c1r", "vss")
+    assert (owner, net) == ("top", "xc_xm_c1r")
+    assert flat["top"][1][device].split()[0] == "Xc_xm_xqs"
+    assert paths({**top_schematic(), **flat}, "top", owner) == [[]]
+
+
+def test_fan_out_in_a_flat_top():
+    flat = flat_top()
+    owner, net, terminals = find_break(flat, top_schematic(), "followers", "fb", towards=("vk",))
+    body = flat[owner][1]
+    assert (owner, net) == ("top", "xf_fb")
+    assert sorted((body[row].split()[0], place) for row, place in terminals) == [("X5", 1), ("Xf_xqf", 2), ("Xf_xqt", 2)]
+
+
+def test_split_of_a_flat_top():
+    text = (CASES / "tian_top_flat.spice").read_text()
+    split = subcircuits(split_netlist(text, *find_break(flat_top(), top_schematic(), "followers", "fb", towards=("vk",))))
+    body = [line.lower() for line in split["top"][1]]
+    assert "x4 vcc xf_fb gnd rppd l=186.8u w=0.5u b=0" in body
+    assert "x5 xf_fb_tian xf_vk gnd rppd l=295.11u w=0.5u b=0" in body
+    assert "xf_xqf vcc xf_fb_tian vbias gnd npn13g2 nx=1" in body
+    assert "xf_xqt vcc xf_fb_tian vtail gnd npn13g2 nx=1" in body
+    assert "cw0 xf_fb gnd 4.2e-15" in body and "cw1 xc_xm_c1r xf_fb 1.1e-17" in body
+    assert body[-2:] == ["vtian xf_fb_tian xf_fb dc 0 ac 1", "itian 0 xf_fb dc 0 ac 0"]
+    assert sum("xf_fb_tian" in line for line in body) == 4
+
+
+@pytest.mark.parametrize("towards", [("vbias",), ("vk", "vtail"), ("xf_vk",)])
+def test_flat_top_fan_out_without_its_resistor(towards):
+    with pytest.raises(ValueError, match="expected npn13G2 bases"):
+        find_break(flat_top(), top_schematic(), "followers", "fb", towards=towards)
+
+
+@pytest.mark.parametrize("base, emitter", [("b1r", "vss"), ("c1r", "vcc"), ("nothing", None)])
+def test_no_such_device_in_a_flat_top(base, emitter):
+    with pytest.raises(ValueError, match="expected one npn13G2"):
+        find_break(flat_top(), top_schematic(), "mirror", base, emitter)
+
+
+def test_flat_top_without_its_schematic():
+    with pytest.raises(ValueError, match="no subcircuit mirror"):
+        find_break(flat_top(), mirror_cells(), "mirror", "c1r")

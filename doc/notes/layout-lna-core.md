@@ -1,37 +1,39 @@
 # Layout of lna_core
 
-`layout/lna_core.py`, run by `make layout`, draws lna_core with the kit's PCells and writes `build/layout/lna_core.gds` and `doc/lna_core_layout.png`. The core is 312.0 by 200.9 um.
+`layout/lna_core.py` draws lna_core with the kit's PCells into `build/layout/lna_core.gds`, and the top cell's script draws it again inside `bolsplit`. The core is 312.4 by 248.5 um.
 
-The 32 Q1 units, the 32 Q3 units and the mirror's replica unit share one array of five rows of 13, in a checkerboard, so Q1 and Q3 have the same density and the same centroid, with the replica at the centre. Every row is closed by a dummy unit at each end. Each unit has its emitter resistor below it, and the rows run their collector, base and resistor rails on Metal3 to spines on Metal4 at both sides of the array. The substrate is contacted on every side of every unit ring. The cascode stage lies above the array in one row: Q2, the four balance dummies and Q4, with Q4, RE4 and C4 drawn as the mirror images of Q2, RE2 and C2. Node b (the bases of Q2, Q4 and the dummies, the top plates of C2 and C4 and the feed resistor) lies on the axis. The collector routes to the load resistors carry the colp and coln labels and are mirror images, so they have the same length. C0 lies right of the array and the input DC block left of it, each as four 2.5 pF units in parallel. C1 lies left of the spines above the input snubber, with its bottom plate on the emitter spine through 10 um of Metal5. CB3 lies right of the spines above C0. Its top plate is reached from the b3 spine on TopMetal1, and its bottom plate lies on the right gnd spine through a Metal5 plate 20 um wide and a Via4 array. The 3 pF capacitor on vl is placed beside CB3, over the outer C0 units. The mirror lies below the array, except its feed resistor, which sits by the vcc rail. CBR, the 0.3 pF across the folded base resistor of the replica of Q2, lies over that resistor's br end. Its Metal5 bottom plate joins the vcasc strip that feeds the resistor, so the high-impedance node br reaches it only through its top plate and one via stack on the br route.
+## Array and emitter returns
+
+The 32 Q1 units and the 32 Q3 units share one array of five rows of 15, in a checkerboard, with a dummy unit at each row end and one at the centre, so Q1 and Q3 have the same density and centroid. Each unit's emitter resistor lies above or below it, and the side alternates with the row and the device: in even rows Q1 returns below and Q3 above, in odd rows the other way round. Every gap between two rows then holds the feet of one net only, and a TopMetal1 bar 12 um wide covers each gap. The three emitter bars join a bus at the left of the array, which runs out to the emitter pin, and the three gnd bars join a bus at the right, which the top cell's gnd strap lands on. Each foot reaches its bar through a stack of 16 cuts a level and three TopVia1 cuts. The collector and base lines of Q1 and Q3 run on Metal3 in every row and meet Metal4 spines at the sides. The mirror's replica of Q1 has moved out of the array into the mirror's own row, so no line crosses the array.
+
+The script solves the resistance network of each comb from its geometry (`comb_estimate`), with every unit as a current source into its foot:
+
+| Return | Feet | Spread between feet | Resistance common to all units | Cuts a unit |
+|---|---|---|---|---|
+| Q1 to the emitter pin | 32 | 1.79 mV per mA a unit | 18.8 mohm | 2.8 ohm |
+| Q3 to the gnd drop | 32 | 1.61 mV per mA a unit | 17.2 mohm | 2.8 ohm |
+
+At the typical 0.12 mA a unit the feet lie within 0.22 mV of each other, under 1 % of a unit's current through its 64 ohm resistor and re. The common resistance is under a hundredth of RE1. The 2.8 ohm of cuts adds to every 64 ohm unit alike, which raises RE1 by 4 %. Wire resistance is not extracted, so these figures are the script's own estimate, not a simulation.
+
+## Cascode stage, loads and balance
+
+Q2 and Q4 (Nx=10) lie on either side of the axis, with node B between them and across the axis on Metal1. Each collector rail is strapped on Metal2 through 38 Via1 cuts and carried up to its load (rppd 6.5 um wide) through 24 cuts. Each emitter strip is strapped on Metal3 through 60 Via2 cuts down to RE2 or RE4, whose far end reaches the c1 or e4 spine on Metal4 3 um wide. The loads join vl on a Metal3 bar 4.4 um high, and RCM (12 um wide, 48 cuts a level) joins vl to the vcc strap on TopMetal1.
+
+Four Nx=8 balance dummies lie left of Q2, collector on colp and base and emitter on node B. Four more lie right of Q4 as its mirror image, every terminal on coln, so both outputs carry the same collector-substrate junction. Their collector rails are joined on Metal1, clear of the emitter strips, so colp reaches node B only through the dummies' own junctions and the rails inside the PCell. The dummies' emitter strips are node B on the left and coln on the right, which puts their wiring on coln alone, so a Metal2 plate of 40 um on colp (`TRIM`) gives it the same wiring to gnd. From `build/extracted/lna_core.spice`:
+
+| Net | Total (fF) | To gnd (fF) | To node B (fF) |
+|---|---|---|---|
+| colp | 30.1 | 15.7 | 6.5 |
+| coln | 30.2 | 21.4 | 0.2 |
+| b | 30.7 | 17.5 | |
+
+## Current density
+
+Every resistor and every route that carries current is an entry of the script's table `ROUTES` (net, current at fast, layer, width, cuts), and the drawing takes its widths and cuts from it. `tests/test_routes.py` holds every entry to the kit's limits at 105 C, with rppd heads counted as contacts at their 0.34 um pitch. The largest are RCM (10.15 mA in 12 um), the loads (5.08 mA in 6.5 um) and the c1 and e4 spines (5.08 mA on 4 um of Metal4).
 
 ## Figures
 
-From `signoff run signoff/lna_core.toml` (SIGNOFF PASS), with the layout of this commit:
-
-| Figure | Value |
-|---|---|
-| lna_core.area_um2 | 62681 |
-| lna_core.wiring_fF | 1091 |
-| Lowest in-band gain, typ, slow, slow_hot, fast, fast_cold (dB) | 22.06, 21.72, 21.55, 22.25, 22.40 |
-
-The wiring capacitance includes the capacitance of the poly resistor bodies and of the MIM bottom plates to the substrate, which Magic extracts too. Nets with the most wiring capacitance, from `build/extracted/lna_core.spice`:
-
-| Net | Total (fF) | To gnd (fF) |
+| Figure | Value | Run |
 |---|---|---|
-| b1 | 205 | 111 |
-| e4 | 171 | 111 |
-| emitter | 138 | 108 |
-| b3 | 131 | 52 |
-| c1 | 120 | 58 |
-| b | 28 | 16 |
-| colp | 13.8 | 6.7 |
-| coln | 4.0 | 2.1 |
-| br | 8.0 | 4.3 |
-
-The bottom plates (Metal5) of the input DC block, C1 and C4 are on b1, the emitter and e4, as the schematic orders the plates. colp carries the collector strips of the balance dummies, which coln has no counterpart of. Of the 3.7 fF from br to nets other than gnd, 2.0 fF is to vcasc, in parallel with CBR, 1.3 fF to the bodies of the replica's two base resistors and 0.4 fF to e2r. Node br has 1.8 fF more to gnd with CBR drawn than with its route alone.
-
-At the typical corner the ac bench gave a lowest in-band gain of 22.06 dB and a highest S11 of -14.25 dB with the core extracted, against 23.09 dB and -14.20 dB on the schematic (`signoff sim signoff/lna_core.toml ac --corner typ --samples 0`, with and without `--schematic`).
-
-## Drawn sizes
-
-The load resistors are drawn 0.965 um long, since the schematic's 0.963 um lies off the 5 nm grid. LVS holds them within its 1 % tolerance. A single cmim of 10 pF breaks MIM.g (at most 5625 um2 of MIM in one device) as well as the PCell's 8 pF, so C0 and the input DC block are four units each.
+| lna_core.area_um2 | 77631 | `signoff run signoff/lna_core.toml --only lvs` |
+| DRC, LVS | clean, matched | the same run |
