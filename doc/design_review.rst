@@ -168,3 +168,48 @@ Second reading
      - serious
      - C1 of 0.39 pF and L0 of 2.9 nH, retuned on the extracted netlist, and Q3's base at AC ground.
      - Rows nf, s11 and stability on the extracted core at every corner.
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as at a layout review, with short runs on its extracted netlist. These rows keep that review's own numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - At fast (85 C, 2.75 V) Q2 and Q4 carry 5.07 mA and RCM 10.1 mA through 1 um of Metal1, a collector rail tapped once, 4-cut vias and 0.7 to 2 um of Metal3, and the loads and RCM run at 1.25 to 1.3 mA per um of rppd: 1.6 to 5.8 times the kit's current-density limits.
+     - serious
+     - Each layout script holds its routes and resistors in one table (net, current at fast, layer, width, cuts) and draws from it. Collector rails strapped through 38 cuts, emitter strips through 60, 16 to 48 cuts a level elsewhere, vl on Metal3 4.4 um high, vcc on TopMetal1, loads 6.5 um and RCM 12 um wide, sized on their contact bars as well as their width.
+     - ``tests/test_routes.py``: every entry of the four drawn blocks within the limits, every rppd of each block's schematic in its table at its drawn width, and known answers for the limits. Every row on the IP extracted whole.
+   * - 17
+     - Q1's units return through one Metal3 track a row: about 1.7 ohm in common against 2 ohm of RE1, a 16 % spread of unit currents and an estimated 4 mV of output offset against Q3's return.
+     - serious
+     - Q1 and Q3 return on alternate sides row by row, so each gap between rows holds one net under a TopMetal1 bar 12 um wide, and the bars join a bus on each side. The script's own network estimate gives 18.8 and 17.2 mohm in common and 0.22 mV between feet at 0.12 mA a unit (design note on the layout of lna_core).
+     - Row offset at every corner (0.11 mV at typ). The dc bench's 30 mismatch samples at typ, run once: offset_mv has a sigma of 8.7 mV and reaches 19.7 mV, from the followers' and the loads' own mismatch (design note on the output offset).
+   * - 18
+     - colp carried 13.8 fF of wiring and coln 4.0 fF, and colp reached node B through 5.2 fF of wiring against 0.2 fF from coln, so the balance leaned on wiring.
+     - serious
+     - The balance dummies' collector rails are joined on Metal1 clear of their emitter strips, four Nx=8 dummies on coln alone match colp's collector-substrate junction, and a Metal2 trim matches the wiring: 30.1 fF on colp against 30.2 fF on coln. The junction dummies were kept, since a MIM tracked the cap corner instead of the error and spread 0.42 dB over the corners where 24 dummy fingers spread 0.16 dB. 32 fingers were sized on the extracted IP (design note on the balance).
+     - Rows imbalance, imbalance_mismatch and imbalance_skew on the IP extracted whole.
+   * - 19
+     - At slow_hot (2.25 V, 85 C) VCB at idle is -0.056 V on Q1 and Q3 and -0.090 V on Q2, Q4 and the dummies, and compression at low supply was not measured.
+     - serious
+     - RCM from 35 to 20 ohm, the buffer's dropping resistor from 255 to 197 ohm and the mirror's copy of the RE drop from 1.23 to 1.63 kohm: VCB -0.016 V on Q1 and Q3 and +0.007 V on Q2 and Q4 at slow_hot, with the buffer tails at 1.43 V of VCE at 2.75 V and -40 C binding the VCE row (design note on headroom at 2.25 V).
+     - The dc bench prints vcb_min_v at every corner. ``make compression`` at typ and slow_hot, recorded in ``doc/compression.md``: -15.9 and -15.2 dBm, set by Q1's transconductance rather than headroom (design note on compression at low supply).
+   * - 20
+     - The buffer-tail fault says each follower runs at a quarter of its 1 mA, and an operating point with the patch reads 0.371 mA.
+     - minor
+     - The patch says 0.37 mA at the typical corner.
+     - Read of the patch, and a dc run with it applied (ic_tail_ma 0.3706 mA at typ).
+   * - 21
+     - ``make test`` installs the requirements into the system ``python3``, which a distribution's own Python refuses with "externally-managed-environment".
+     - minor
+     - The Makefile makes a virtual environment under ``build/venv`` and runs every Python step from it, and puts it first on PATH for signoff's post scripts and command benches.
+     - ``.ci/run`` on a clean clone with an empty HOME and ``/usr/bin/python3`` (the distribution's 3.13) first on PATH.
