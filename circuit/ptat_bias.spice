@@ -1,11 +1,11 @@
 .subckt ptat_bias vbias vtail vcc gnd
 
 * replica line
-* the replica base resistor is the 160 kohm unit scaled by the 305 uA of collector current
+* the replica base resistor is the 160 kohm unit scaled by the 555 uA of collector current
 * on rep. rep then sits one core-unit base drop below vbias at any current gain.
-xrba vbias rep gnd rppd w=2u l=48.605u b=9
+xrba vbias rep gnd rppd w=2u l=44.34u b=5
 
-* side a as 32 core units at 1/16 density
+* side a as 64 core units at 1/16 density
 * 10.24 kohm a unit is 16 x 64 ohm plus the offset that adds vt*ln(16) back
 xqa1 ka rep ea1 gnd npn13G2 Nx=1
 xrea1 ea1 gnd gnd rppd w=1u l=2.815u b=9
@@ -71,9 +71,73 @@ xqa31 ka rep ea31 gnd npn13G2 Nx=1
 xrea31 ea31 gnd gnd rppd w=1u l=2.815u b=9
 xqa32 ka rep ea32 gnd npn13G2 Nx=1
 xrea32 ea32 gnd gnd rppd w=1u l=2.815u b=9
+xqa33 ka rep ea33 gnd npn13G2 Nx=1
+xrea33 ea33 gnd gnd rppd w=1u l=2.815u b=9
+xqa34 ka rep ea34 gnd npn13G2 Nx=1
+xrea34 ea34 gnd gnd rppd w=1u l=2.815u b=9
+xqa35 ka rep ea35 gnd npn13G2 Nx=1
+xrea35 ea35 gnd gnd rppd w=1u l=2.815u b=9
+xqa36 ka rep ea36 gnd npn13G2 Nx=1
+xrea36 ea36 gnd gnd rppd w=1u l=2.815u b=9
+xqa37 ka rep ea37 gnd npn13G2 Nx=1
+xrea37 ea37 gnd gnd rppd w=1u l=2.815u b=9
+xqa38 ka rep ea38 gnd npn13G2 Nx=1
+xrea38 ea38 gnd gnd rppd w=1u l=2.815u b=9
+xqa39 ka rep ea39 gnd npn13G2 Nx=1
+xrea39 ea39 gnd gnd rppd w=1u l=2.815u b=9
+xqa40 ka rep ea40 gnd npn13G2 Nx=1
+xrea40 ea40 gnd gnd rppd w=1u l=2.815u b=9
+xqa41 ka rep ea41 gnd npn13G2 Nx=1
+xrea41 ea41 gnd gnd rppd w=1u l=2.815u b=9
+xqa42 ka rep ea42 gnd npn13G2 Nx=1
+xrea42 ea42 gnd gnd rppd w=1u l=2.815u b=9
+xqa43 ka rep ea43 gnd npn13G2 Nx=1
+xrea43 ea43 gnd gnd rppd w=1u l=2.815u b=9
+xqa44 ka rep ea44 gnd npn13G2 Nx=1
+xrea44 ea44 gnd gnd rppd w=1u l=2.815u b=9
+xqa45 ka rep ea45 gnd npn13G2 Nx=1
+xrea45 ea45 gnd gnd rppd w=1u l=2.815u b=9
+xqa46 ka rep ea46 gnd npn13G2 Nx=1
+xrea46 ea46 gnd gnd rppd w=1u l=2.815u b=9
+xqa47 ka rep ea47 gnd npn13G2 Nx=1
+xrea47 ea47 gnd gnd rppd w=1u l=2.815u b=9
+xqa48 ka rep ea48 gnd npn13G2 Nx=1
+xrea48 ea48 gnd gnd rppd w=1u l=2.815u b=9
+xqa49 ka rep ea49 gnd npn13G2 Nx=1
+xrea49 ea49 gnd gnd rppd w=1u l=2.815u b=9
+xqa50 ka rep ea50 gnd npn13G2 Nx=1
+xrea50 ea50 gnd gnd rppd w=1u l=2.815u b=9
+xqa51 ka rep ea51 gnd npn13G2 Nx=1
+xrea51 ea51 gnd gnd rppd w=1u l=2.815u b=9
+xqa52 ka rep ea52 gnd npn13G2 Nx=1
+xrea52 ea52 gnd gnd rppd w=1u l=2.815u b=9
+xqa53 ka rep ea53 gnd npn13G2 Nx=1
+xrea53 ea53 gnd gnd rppd w=1u l=2.815u b=9
+xqa54 ka rep ea54 gnd npn13G2 Nx=1
+xrea54 ea54 gnd gnd rppd w=1u l=2.815u b=9
+xqa55 ka rep ea55 gnd npn13G2 Nx=1
+xrea55 ea55 gnd gnd rppd w=1u l=2.815u b=9
+xqa56 ka rep ea56 gnd npn13G2 Nx=1
+xrea56 ea56 gnd gnd rppd w=1u l=2.815u b=9
+xqa57 ka rep ea57 gnd npn13G2 Nx=1
+xrea57 ea57 gnd gnd rppd w=1u l=2.815u b=9
+xqa58 ka rep ea58 gnd npn13G2 Nx=1
+xrea58 ea58 gnd gnd rppd w=1u l=2.815u b=9
+xqa59 ka rep ea59 gnd npn13G2 Nx=1
+xrea59 ea59 gnd gnd rppd w=1u l=2.815u b=9
+xqa60 ka rep ea60 gnd npn13G2 Nx=1
+xrea60 ea60 gnd gnd rppd w=1u l=2.815u b=9
+xqa61 ka rep ea61 gnd npn13G2 Nx=1
+xrea61 ea61 gnd gnd rppd w=1u l=2.815u b=9
+xqa62 ka rep ea62 gnd npn13G2 Nx=1
+xrea62 ea62 gnd gnd rppd w=1u l=2.815u b=9
+xqa63 ka rep ea63 gnd npn13G2 Nx=1
+xrea63 ea63 gnd gnd rppd w=1u l=2.815u b=9
+xqa64 ka rep ea64 gnd npn13G2 Nx=1
+xrea64 ea64 gnd gnd rppd w=1u l=2.815u b=9
 
 * array end dummies
-* eight units with their resistors close the rows of the side a and b array
+* sixteen units with their resistors close the rows of the side a and b array
 xqdum_1 gnd gnd edum_1 gnd npn13G2 Nx=1
 xredum_1 edum_1 gnd gnd rppd w=1u l=2.815u b=3
 xqdum_2 gnd gnd edum_2 gnd npn13G2 Nx=1
@@ -90,8 +154,24 @@ xqdum_7 gnd gnd edum_7 gnd npn13G2 Nx=1
 xredum_7 edum_7 gnd gnd rppd w=1u l=2.815u b=3
 xqdum_8 gnd gnd edum_8 gnd npn13G2 Nx=1
 xredum_8 edum_8 gnd gnd rppd w=1u l=2.815u b=3
+xqdum_9 gnd gnd edum_9 gnd npn13G2 Nx=1
+xredum_9 edum_9 gnd gnd rppd w=1u l=2.815u b=3
+xqdum_10 gnd gnd edum_10 gnd npn13G2 Nx=1
+xredum_10 edum_10 gnd gnd rppd w=1u l=2.815u b=3
+xqdum_11 gnd gnd edum_11 gnd npn13G2 Nx=1
+xredum_11 edum_11 gnd gnd rppd w=1u l=2.815u b=3
+xqdum_12 gnd gnd edum_12 gnd npn13G2 Nx=1
+xredum_12 edum_12 gnd gnd rppd w=1u l=2.815u b=3
+xqdum_13 gnd gnd edum_13 gnd npn13G2 Nx=1
+xredum_13 edum_13 gnd gnd rppd w=1u l=2.815u b=3
+xqdum_14 gnd gnd edum_14 gnd npn13G2 Nx=1
+xredum_14 edum_14 gnd gnd rppd w=1u l=2.815u b=3
+xqdum_15 gnd gnd edum_15 gnd npn13G2 Nx=1
+xredum_15 edum_15 gnd gnd rppd w=1u l=2.815u b=3
+xqdum_16 gnd gnd edum_16 gnd npn13G2 Nx=1
+xredum_16 edum_16 gnd gnd rppd w=1u l=2.815u b=3
 
-* side b as 32 units at 1/1024 density
+* side b as 64 units at 1/2048 density
 * bases straight on rep and emitters on one wide resistor
 xqb1 kb rep eb gnd npn13G2 Nx=1
 xqb2 kb rep eb gnd npn13G2 Nx=1
@@ -125,18 +205,54 @@ xqb29 kb rep eb gnd npn13G2 Nx=1
 xqb30 kb rep eb gnd npn13G2 Nx=1
 xqb31 kb rep eb gnd npn13G2 Nx=1
 xqb32 kb rep eb gnd npn13G2 Nx=1
-* 0.34 % under 48.5 kohm, which holds the core current with the loads at exactly 64:1
-xrxb eb gnd gnd rppd w=4u l=53.19u b=12
+xqb33 kb rep eb gnd npn13G2 Nx=1
+xqb34 kb rep eb gnd npn13G2 Nx=1
+xqb35 kb rep eb gnd npn13G2 Nx=1
+xqb36 kb rep eb gnd npn13G2 Nx=1
+xqb37 kb rep eb gnd npn13G2 Nx=1
+xqb38 kb rep eb gnd npn13G2 Nx=1
+xqb39 kb rep eb gnd npn13G2 Nx=1
+xqb40 kb rep eb gnd npn13G2 Nx=1
+xqb41 kb rep eb gnd npn13G2 Nx=1
+xqb42 kb rep eb gnd npn13G2 Nx=1
+xqb43 kb rep eb gnd npn13G2 Nx=1
+xqb44 kb rep eb gnd npn13G2 Nx=1
+xqb45 kb rep eb gnd npn13G2 Nx=1
+xqb46 kb rep eb gnd npn13G2 Nx=1
+xqb47 kb rep eb gnd npn13G2 Nx=1
+xqb48 kb rep eb gnd npn13G2 Nx=1
+xqb49 kb rep eb gnd npn13G2 Nx=1
+xqb50 kb rep eb gnd npn13G2 Nx=1
+xqb51 kb rep eb gnd npn13G2 Nx=1
+xqb52 kb rep eb gnd npn13G2 Nx=1
+xqb53 kb rep eb gnd npn13G2 Nx=1
+xqb54 kb rep eb gnd npn13G2 Nx=1
+xqb55 kb rep eb gnd npn13G2 Nx=1
+xqb56 kb rep eb gnd npn13G2 Nx=1
+xqb57 kb rep eb gnd npn13G2 Nx=1
+xqb58 kb rep eb gnd npn13G2 Nx=1
+xqb59 kb rep eb gnd npn13G2 Nx=1
+xqb60 kb rep eb gnd npn13G2 Nx=1
+xqb61 kb rep eb gnd npn13G2 Nx=1
+xqb62 kb rep eb gnd npn13G2 Nx=1
+xqb63 kb rep eb gnd npn13G2 Nx=1
+xqb64 kb rep eb gnd npn13G2 Nx=1
+* 53 kohm holds the core current with the loads at exactly 128:1
+xrxb eb gnd gnd rppd w=3.5u l=51.34u b=12
 
 * cascodes and loads
-* 64:1 loads dropping about 0.97 V at 27 C
+* 128:1 loads dropping about 0.97 V at 27 C
 xqka ca vk ka gnd npn13G2 Nx=1
 xqkb cb vk kb gnd npn13G2 Nx=1
-* four 15.54 kohm segments in parallel against sixteen in series
+* eight 15.54 kohm segments in parallel against sixteen in series
 xrla_1 vcc ca gnd rppd w=1u l=60.21u
 xrla_2 vcc ca gnd rppd w=1u l=60.21u
 xrla_3 vcc ca gnd rppd w=1u l=60.21u
 xrla_4 vcc ca gnd rppd w=1u l=60.21u
+xrla_5 vcc ca gnd rppd w=1u l=60.21u
+xrla_6 vcc ca gnd rppd w=1u l=60.21u
+xrla_7 vcc ca gnd rppd w=1u l=60.21u
+xrla_8 vcc ca gnd rppd w=1u l=60.21u
 xrlb_1 vcc lb1 gnd rppd w=1u l=60.21u
 xrlb_2 lb1 lb2 gnd rppd w=1u l=60.21u
 xrlb_3 lb2 lb3 gnd rppd w=1u l=60.21u
@@ -156,9 +272,10 @@ xrlb_16 lb15 cb gnd rppd w=1u l=60.21u
 * equal source resistance at both comparator inputs
 xrcomp ca ia gnd rppd w=0.5u l=59.64u b=7
 * divider puts the cascode bases about 0.2 V below fb and the headroom guard at 0.71 fb
-* 30 kohm segments, 9 and 34 1/3 of them below xrk, which stays one device of five
-* stripes because the loop bench breaks the loop at its fb end
-xrk fb vk gnd rppd w=0.5u l=58.44u b=4
+* 30 kohm segments, 9 and 34 1/3 of them below xrk, which stays one device of four
+* stripes because the loop bench breaks the loop at its fb end. four rather than five
+* for the base current of xqka, which doubled with side a.
+xrk fb vk gnd rppd w=0.5u l=58.5u b=3
 xrr_1 vk r1 gnd rppd w=0.5u l=58.8u
 xrr_2 r1 r2 gnd rppd w=0.5u l=58.8u
 xrr_3 r2 r3 gnd rppd w=0.5u l=58.8u

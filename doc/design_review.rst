@@ -206,8 +206,8 @@ The drawn core was read as at a layout review, with short runs on its extracted 
    * - 20
      - The buffer-tail fault says each follower runs at a quarter of its 1 mA, and an operating point with the patch reads 0.371 mA.
      - minor
-     - The patch says 0.37 mA at the typical corner.
-     - Read of the patch, and a dc run with it applied (ic_tail_ma 0.3706 mA at typ).
+     - The patch says 0.37 mA at the typical corner. Since the buffer is drawn, the patch narrows the resistor in the schematic and in the layout's route table alike, so that the IP extracted whole still matches it.
+     - Read of the patch, and dc and model runs on the IP extracted whole with it applied: ic_tail_ma 0.373 mA at typ and 0.481 mA at fast, IIP3 -11.6 dBm at typ and -14.4 dBm at slow, which the row iip3 catches.
    * - 21
      - ``make test`` installs the requirements into the system ``python3``, which a distribution's own Python refuses with "externally-managed-environment".
      - minor

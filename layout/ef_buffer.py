@@ -105,7 +105,7 @@ def half(cell, side, length):
     first, last = 1.5 * PITCH, 8.5 * PITCH
     cell.wire(ROUTES["tail_emitters"], (h(first), TAIL_Y), (h(last), TAIL_Y))
     name = "xrte" + net
-    resistor(cell, name, h(TAP - 2), RESISTOR_Y, length[name], turn)
+    resistor(cell, name, h(TAP - ROUTES[name].width / 2), RESISTOR_Y, length[name], turn)
     bottom, top = heads(RESISTOR_Y, length[name])
     cell.stack(ROUTES["tail"], h(TAP), top + 0.16, "m1", "m2", across=4)
     cell.wire(ROUTES["tail"], (h(TAP), top + 0.16), (h(TAP), TAIL_Y))

@@ -13,27 +13,30 @@ SLOTS = 18
 ROW = 13.5
 STRIP = -4.35
 LEVEL = 0.8
-VIAS = 63.3
-FEED = 64.0
+VIAS = 117.3
+FEED = 118.0
 FIELD = 114.6
-TIER1 = 1.0
-TIER2 = 66.6
-HEIGHT = 129.5
+TIER1 = 55.0
+TIER2 = 120.6
+HEIGHT = 183.5
 WIDTH = 223.5
 STRAP = 3.0
 VBIAS = 109.3
 ER = 177.9
+REP = 108.0
+EB = 110.2
 
+ROWS = 8
 ARRAY = 9.65
-MIRROR = ARRAY + 4 * ROW
+MIRROR = ARRAY + ROWS * ROW
 TAIL = MIRROR + 8.8
-MISC = 85.05
+MISC = 139.05
 
 # currents at the fast corner, 85 C and 2.75 V, from
-# signoff sim signoff/bolsplit.toml dc --corner fast --samples 0
+# signoff sim signoff/bolsplit.toml dc --corner fast --samples 0 --schematic
 # resistors from the drop across them, the routes from the collector currents of xqka and the supply
 ROUTES = {
-    "xrba": kit.Route("vbias-rep", 0.0004, "rppd", 2.0),
+    "xrba": kit.Route("vbias-rep", 0.0007, "rppd", 2.0),
     "xrea1": kit.Route("ea1-gnd", 0.0105, "rppd", 1.0),
     "xrea2": kit.Route("ea2-gnd", 0.0105, "rppd", 1.0),
     "xrea3": kit.Route("ea3-gnd", 0.0105, "rppd", 1.0),
@@ -66,6 +69,38 @@ ROUTES = {
     "xrea30": kit.Route("ea30-gnd", 0.0105, "rppd", 1.0),
     "xrea31": kit.Route("ea31-gnd", 0.0105, "rppd", 1.0),
     "xrea32": kit.Route("ea32-gnd", 0.0105, "rppd", 1.0),
+    "xrea33": kit.Route("ea33-gnd", 0.0105, "rppd", 1.0),
+    "xrea34": kit.Route("ea34-gnd", 0.0105, "rppd", 1.0),
+    "xrea35": kit.Route("ea35-gnd", 0.0105, "rppd", 1.0),
+    "xrea36": kit.Route("ea36-gnd", 0.0105, "rppd", 1.0),
+    "xrea37": kit.Route("ea37-gnd", 0.0105, "rppd", 1.0),
+    "xrea38": kit.Route("ea38-gnd", 0.0105, "rppd", 1.0),
+    "xrea39": kit.Route("ea39-gnd", 0.0105, "rppd", 1.0),
+    "xrea40": kit.Route("ea40-gnd", 0.0105, "rppd", 1.0),
+    "xrea41": kit.Route("ea41-gnd", 0.0105, "rppd", 1.0),
+    "xrea42": kit.Route("ea42-gnd", 0.0105, "rppd", 1.0),
+    "xrea43": kit.Route("ea43-gnd", 0.0105, "rppd", 1.0),
+    "xrea44": kit.Route("ea44-gnd", 0.0105, "rppd", 1.0),
+    "xrea45": kit.Route("ea45-gnd", 0.0105, "rppd", 1.0),
+    "xrea46": kit.Route("ea46-gnd", 0.0105, "rppd", 1.0),
+    "xrea47": kit.Route("ea47-gnd", 0.0105, "rppd", 1.0),
+    "xrea48": kit.Route("ea48-gnd", 0.0105, "rppd", 1.0),
+    "xrea49": kit.Route("ea49-gnd", 0.0105, "rppd", 1.0),
+    "xrea50": kit.Route("ea50-gnd", 0.0105, "rppd", 1.0),
+    "xrea51": kit.Route("ea51-gnd", 0.0105, "rppd", 1.0),
+    "xrea52": kit.Route("ea52-gnd", 0.0105, "rppd", 1.0),
+    "xrea53": kit.Route("ea53-gnd", 0.0105, "rppd", 1.0),
+    "xrea54": kit.Route("ea54-gnd", 0.0105, "rppd", 1.0),
+    "xrea55": kit.Route("ea55-gnd", 0.0105, "rppd", 1.0),
+    "xrea56": kit.Route("ea56-gnd", 0.0105, "rppd", 1.0),
+    "xrea57": kit.Route("ea57-gnd", 0.0105, "rppd", 1.0),
+    "xrea58": kit.Route("ea58-gnd", 0.0105, "rppd", 1.0),
+    "xrea59": kit.Route("ea59-gnd", 0.0105, "rppd", 1.0),
+    "xrea60": kit.Route("ea60-gnd", 0.0105, "rppd", 1.0),
+    "xrea61": kit.Route("ea61-gnd", 0.0105, "rppd", 1.0),
+    "xrea62": kit.Route("ea62-gnd", 0.0105, "rppd", 1.0),
+    "xrea63": kit.Route("ea63-gnd", 0.0105, "rppd", 1.0),
+    "xrea64": kit.Route("ea64-gnd", 0.0105, "rppd", 1.0),
     "xredum_1": kit.Route("edum_1-gnd", 0.0, "rppd", 1.0),
     "xredum_2": kit.Route("edum_2-gnd", 0.0, "rppd", 1.0),
     "xredum_3": kit.Route("edum_3-gnd", 0.0, "rppd", 1.0),
@@ -74,11 +109,23 @@ ROUTES = {
     "xredum_6": kit.Route("edum_6-gnd", 0.0, "rppd", 1.0),
     "xredum_7": kit.Route("edum_7-gnd", 0.0, "rppd", 1.0),
     "xredum_8": kit.Route("edum_8-gnd", 0.0, "rppd", 1.0),
-    "xrxb": kit.Route("eb-gnd", 0.0053, "rppd", 4.0),
-    "xrla_1": kit.Route("vcc-ca", 0.0841, "rppd", 1.0),
-    "xrla_2": kit.Route("vcc-ca", 0.0841, "rppd", 1.0),
-    "xrla_3": kit.Route("vcc-ca", 0.0841, "rppd", 1.0),
-    "xrla_4": kit.Route("vcc-ca", 0.0841, "rppd", 1.0),
+    "xredum_9": kit.Route("edum_9-gnd", 0.0, "rppd", 1.0),
+    "xredum_10": kit.Route("edum_10-gnd", 0.0, "rppd", 1.0),
+    "xredum_11": kit.Route("edum_11-gnd", 0.0, "rppd", 1.0),
+    "xredum_12": kit.Route("edum_12-gnd", 0.0, "rppd", 1.0),
+    "xredum_13": kit.Route("edum_13-gnd", 0.0, "rppd", 1.0),
+    "xredum_14": kit.Route("edum_14-gnd", 0.0, "rppd", 1.0),
+    "xredum_15": kit.Route("edum_15-gnd", 0.0, "rppd", 1.0),
+    "xredum_16": kit.Route("edum_16-gnd", 0.0, "rppd", 1.0),
+    "xrxb": kit.Route("eb-gnd", 0.0053, "rppd", 3.5),
+    "xrla_1": kit.Route("vcc-ca", 0.084, "rppd", 1.0),
+    "xrla_2": kit.Route("vcc-ca", 0.084, "rppd", 1.0),
+    "xrla_3": kit.Route("vcc-ca", 0.084, "rppd", 1.0),
+    "xrla_4": kit.Route("vcc-ca", 0.084, "rppd", 1.0),
+    "xrla_5": kit.Route("vcc-ca", 0.084, "rppd", 1.0),
+    "xrla_6": kit.Route("vcc-ca", 0.084, "rppd", 1.0),
+    "xrla_7": kit.Route("vcc-ca", 0.084, "rppd", 1.0),
+    "xrla_8": kit.Route("vcc-ca", 0.084, "rppd", 1.0),
     "xrlb_1": kit.Route("vcc-lb1", 0.0052, "rppd", 1.0),
     "xrlb_2": kit.Route("lb1-lb2", 0.0052, "rppd", 1.0),
     "xrlb_3": kit.Route("lb2-lb3", 0.0052, "rppd", 1.0),
@@ -96,7 +143,7 @@ ROUTES = {
     "xrlb_15": kit.Route("lb14-lb15", 0.0052, "rppd", 1.0),
     "xrlb_16": kit.Route("lb15-cb", 0.0052, "rppd", 1.0),
     "xrcomp": kit.Route("ca-ia", 0.0, "rppd", 0.5),
-    "xrk": kit.Route("fb-vk", 0.0014, "rppd", 0.5),
+    "xrk": kit.Route("fb-vk", 0.0018, "rppd", 0.5),
     "xrr_1": kit.Route("vk-r1", 0.0011, "rppd", 0.5),
     "xrr_2": kit.Route("r1-r2", 0.0011, "rppd", 0.5),
     "xrr_3": kit.Route("r2-r3", 0.0011, "rppd", 0.5),
@@ -183,16 +230,16 @@ ROUTES = {
     "xresf4": kit.Route("esf4-gnd", 0.0105, "rppd", 1.0),
     "xrevt1": kit.Route("evt1-gnd", 0.0105, "rppd", 1.0),
     "xrd": kit.Route("vcc-s", 0.0085, "rppd", 0.5),
-    "vcc": kit.Route("vcc", 0.47, "tm1", STRAP),
-    "gnd": kit.Route("gnd", 0.47, "tm1", STRAP),
-    "gnd_line": kit.Route("gnd", 0.41, "m4", 0.4, 4),
-    "ka_emitter": kit.Route("ka", 0.34, "m2", 0.6, 1),
-    "ka_line": kit.Route("ka", 0.34, "m4", 0.4, 1),
-    "ca_collector": kit.Route("ca", 0.34, "m1", 0.6, 1),
-    "ca_track": kit.Route("ca", 0.34, "m3", 0.3, 1),
-    "ca_line": kit.Route("ca", 0.34, "m4", 0.4, 1),
-    "ca_bar": kit.Route("ca", 0.34, "m2", 0.4, 1),
-    "ca_drop": kit.Route("ca", 0.34, "m4", 0.4, 4),
+    "vcc": kit.Route("vcc", 0.80, "tm1", STRAP),
+    "gnd": kit.Route("gnd", 0.79, "tm1", STRAP),
+    "gnd_line": kit.Route("gnd", 0.74, "m4", 0.6, 4),
+    "ka_emitter": kit.Route("ka", 0.68, "m2", 0.6, 2),
+    "ka_line": kit.Route("ka", 0.68, "m4", 0.4),
+    "ca_collector": kit.Route("ca", 0.68, "m1", 0.8, 2),
+    "ca_track": kit.Route("ca", 0.68, "m3", 0.4, 2),
+    "ca_line": kit.Route("ca", 0.68, "m4", 0.4),
+    "ca_bar": kit.Route("ca", 0.59, "m2", 0.4),
+    "ca_drop": kit.Route("ca", 0.68, "m4", 0.4, 4),
 }
 LINES = {"gnd": "gnd_line", "ka": "ka_line", "ca": "ca_line"}
 TRACKS = {"ca": "ca_track"}
@@ -233,6 +280,12 @@ class Block:
         self.cell.via(x, y, bottom, top, 1, 1)
         for layer in kit.ORDER[kit.ORDER.index(bottom) + 1:kit.ORDER.index(top)]:
             self.rect(layer, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+    def stack(self, route, x, y, bottom, top, across, rows):
+        # a via stack of the route's cuts, with the inner pads grown to the minimum metal area
+        self.cell.stack(route, x, y, bottom, top, across=across, rows=rows)
+        for layer in kit.ORDER[kit.ORDER.index(bottom) + 1:kit.ORDER.index(top)]:
+            self.rect(layer, x - 0.2 * across, y - 0.2 * rows, x + 0.2 * across, y + 0.2 * rows)
 
     def resistor(self, name, x, y, turn="r0"):
         # place an rppd and give the centres of its contact bars, left to right
@@ -275,7 +328,10 @@ class Block:
             reach = self.only.get((net, y), lines.get(net, []))
             self.track(net, y, min(xs + reach), max(xs + reach))
             for x in reach:
-                self.via(x, y, "m3", "m4")
+                if net in TRACKS:
+                    self.stack(ROUTES[TRACKS[net]], x, y, "m3", "m4", ROUTES[TRACKS[net]].cuts, 1)
+                else:
+                    self.via(x, y, "m3", "m4")
                 self.end(net, x, y)
         spans = {}
         for net, x, y in self.ends:
@@ -298,9 +354,10 @@ def unit(block, x, y):
 def collector(block, x, y, to, route=None):
     if route:
         block.cell.wire(route, (x, y + 1.45), (x, to))
+        block.stack(route, x, to, "m1", "m3", route.cuts, 1)
     else:
         block.rect("m1", x - 0.15, y + 1.1, x + 0.15, to + 0.1)
-    block.via(x, to, "m1", "m3")
+        block.via(x, to, "m1", "m3")
 
 
 def base(block, x, y, to):
@@ -308,7 +365,7 @@ def base(block, x, y, to):
     block.via(x, to, "m1", "m3")
 
 
-def emitter(block, x, y, side, to, head=None, top="m3"):
+def emitter(block, x, y, side, to, head=None, top="m3", route=None):
     # out sideways on metal2, then up or down to a track, or onto a resistor head
     reach = x + side * 2.0
     block.rect("m2", min(x, x + side * 2.25), y - 0.3, max(x, x + side * 2.25), y + 0.3)
@@ -316,6 +373,8 @@ def emitter(block, x, y, side, to, head=None, top="m3"):
     if head:
         block.via(head[0], head[1], "m1", "m2")
         block.rect("m2", min(reach, head[0]) - 0.15, head[1] - 0.15, max(reach, head[0]) + 0.15, head[1] + 0.15)
+    elif route:
+        block.stack(route, reach, to, "m2", top, 1, route.cuts)
     else:
         block.via(reach, to, "m2", top)
     return reach
@@ -378,9 +437,10 @@ def row(block, y, units, up, down, gnd):
         if head:
             emitter(block, x, y, side, head[1], head)
         elif e in ("ka", "kb"):
-            if e == "ka":
-                block.cell.wire(ROUTES["ka_emitter"], (x, y), (x + side * 2.0, y))
-            block.end(e, emitter(block, x, y, side, y, top="m4"), y)
+            route = ROUTES["ka_emitter"] if e == "ka" else None
+            if route:
+                block.cell.wire(route, (x, y), (x + side * 2.0, y))
+            block.end(e, emitter(block, x, y, side, y, top="m4", route=route), y)
         else:
             to = gnd if e == "gnd" else level(e, upward)
             block.pin(e, to, emitter(block, x, y, side, to))
@@ -388,9 +448,9 @@ def row(block, y, units, up, down, gnd):
 
 def array(block):
     # side a and b interleaved in pairs, each a unit resistor under its pair, dummies at the row ends
-    names = iter(range(1, 33))
-    dummies = iter(range(1, 9))
-    for count in range(4):
+    names = iter(range(1, 65))
+    dummies = iter(range(1, 17))
+    for count in range(ROWS):
         y = ARRAY + count * ROW
         gnd = y - 4.05
         units = {}
@@ -548,7 +608,8 @@ def divider(block):
     heads = {}
     for p, name in names.items():
         heads[p] = block.resistor(name, FIELD + 0.68 * p, TIER1)
-    vk, fb = block.resistor("xrk", FIELD + 0.68 * 46 + 0.7, TIER1)
+    # xrk's contacts both at the bottom, fb on the column of the fb line
+    vk, fb = block.resistor("xrk", FIELD + 0.68 * 47 + 0.7, TIER1)
     bottoms = [(46 - k, 45 - k) for k in range(2, 10, 2)] + [(37 - j, 36 - j) for j in range(1, 34, 2)]
     tops = [(46 - k, 45 - k) for k in range(1, 9, 2)] + [(37 - j, 36 - j) for j in range(2, 33, 2)] + [(37, 36)]
     for first, second in bottoms:
@@ -559,19 +620,20 @@ def divider(block):
     bridge(block, heads[0][0], heads[2][0])
     bridge(block, heads[45][0], vk)
     supply(block, (heads[1][0][0], heads[1][0][1]), "gnd", 1.8)
-    stub(block, heads[45][0], 1.8)
-    block.end("vk", heads[45][0][0], 1.8)
+    stub(block, heads[45][0], TIER1 + 0.8)
+    block.end("vk", heads[45][0][0], TIER1 + 0.8)
     output(block, "vr", heads[37][1])
-    return output(block, "fb", fb)
+    return output(block, "fb", fb, fb[1])
 
 
 def field(block):
-    # tier 1 from the gnd strap up, tier 2 from the vcc strap down, outputs on metal4 between them
+    # tier 1 beside the upper array rows with its gnd ends on metal1 down to the strap, tier 2 from
+    # the vcc strap down, outputs on metal4 between them
     fb = divider(block)
-    eg, e1 = block.resistor("xreg", 151.2, 61.6, "m0")
+    eg, e1 = block.resistor("xreg", 151.2, TIER1 + 60.6, "m0")
     output(block, "eg", eg)
     output(block, "e1", e1)
-    ca, ia = block.resistor("xrcomp", 153.2, 61.6, "m0")
+    ca, ia = block.resistor("xrcomp", 153.2, TIER1 + 60.6, "m0")
     feeder(block, "ca", ca)
     output(block, "ia", ia)
     for name, x, net in (("xr2", 159.3, "e2"), ("xrer", 162.0, "er"), ("xrxb", 166.2, "eb")):
@@ -586,11 +648,8 @@ def field(block):
     lines = {"vcc": [vcc[0]], "fb": [fb]}
     for name, x, net in (("xrp", 149.3, "fb"), ("xrd", 152.54, "s")):
         bottom, top = block.resistor(name, x, TIER2)
-        supply(block, top, "vcc", 127.8)
-        if net != "fb":
-            output(block, net, bottom)
-        else:
-            stub(block, bottom, VIAS, "m1")
+        supply(block, top, "vcc", HEIGHT - 1.7)
+        output(block, net, bottom)
 
     # comparator loads in acca order and their replica in one run to the right of them,
     # so that nr leaves the field well clear of the n3 and n1 lines
@@ -600,42 +659,43 @@ def field(block):
              for q, kind in enumerate(order)]
     top = heads[0][1][1]
     bridge(block, heads[0][1], heads[1][1])
-    supply(block, heads[0][1], "vcc", 127.8)
-    supply(block, heads[order.index("B")][1], "vcc", 127.8)
+    supply(block, heads[0][1], "vcc", HEIGHT - 1.7)
+    supply(block, heads[order.index("B")][1], "vcc", HEIGHT - 1.7)
     levels = {"A": (TIER2 - 1.1, top + 1.0), "B": (TIER2 - 1.9, top + 1.0), "C": (TIER2 - 1.1, top + 1.8)}
     for kind, (name, net) in groups.items():
         stripes = [q for q, one in enumerate(order) if one == kind]
         chain(block, stripes, heads, net, levels[kind])
 
-    # 64:1 loads, four parallel segments spread through the sixteen in series
-    loads = [2, 7, 12, 17]
-    series = [r for r in range(20) if r not in loads]
+    # 128:1 loads, eight parallel segments spread through the sixteen in series, which
+    # step over them on metal2 below the ca bar
+    loads = [1, 4, 7, 10, 13, 16, 19, 22]
+    series = [r for r in range(24) if r not in loads]
     heads = []
-    for r in range(20):
+    for r in range(24):
         name = f"xrla_{loads.index(r) + 1}" if r in loads else f"xrlb_{series.index(r) + 1}"
         heads.append(block.resistor(name, 177.1 + 1.18 * r, TIER2))
     for r in loads + [0]:
-        supply(block, heads[r][1], "vcc", 127.8)
+        supply(block, heads[r][1], "vcc", HEIGHT - 1.7)
     for k in range(15):
         here, there = series[k], series[k + 1]
         end = 0 if k % 2 == 0 else 1
         if there - here == 1:
             bridge(block, heads[here][end], heads[there][end])
         else:
-            jumper(block, heads[here][end], heads[there][end], 128.7)
+            jumper(block, heads[here][end], heads[there][end], (TIER2 - 1.9, HEIGHT - 0.8)[end])
     cb = heads[series[-1]][1]
     block.via(cb[0], cb[1], "m1", "m4")
     block.end("cb", cb[0], cb[1])
     for r in loads:
         stub(block, heads[r][0], TIER2 - 1.1, "m2")
     block.cell.wire(ROUTES["ca_bar"], (heads[loads[0]][0][0], TIER2 - 1.1), (heads[loads[-1]][0][0], TIER2 - 1.1))
-    ca = heads[loads[0]][0]
-    block.rect("m1", ca[0] - 0.3, VIAS, ca[0] + 0.3, ca[1])
-    block.cell.stack(ROUTES["ca_drop"], ca[0], VIAS, "m1", "m4")
-    block.end("ca", ca[0], VIAS)
-    lines["ca"] = [ca[0]]
+    # the ca line leaves the bar on the third stripe, where it left the 64:1 loads
+    ca = heads[2][0][0]
+    block.stack(ROUTES["ca_drop"], ca, TIER2 - 1.1, "m2", "m4", 2, 2)
+    block.end("ca", ca, TIER2 - 1.1)
+    lines["ca"] = [ca]
 
-    vbias, rep = block.resistor("xrba", 201.4, TIER2)
+    vbias, rep = block.resistor("xrba", 206.12, TIER2)
     lines["vbias"] = [VBIAS, output(block, "vbias", vbias)]
     lines["rep"] = [output(block, "rep", rep)]
     return lines
@@ -648,55 +708,55 @@ def capacitor(block, x, y, width, length):
 def miller(block):
     # xcm as three units over nothing but wiring, its bottom plate on n3 from the start-up row below
     for k in range(3):
-        capacitor(block, 0.6 + 36.4 * k, 92.3, 34.6, 32.11)
+        capacitor(block, 0.6 + 36.4 * k, 146.3, 34.6, 32.11)
     for k in range(2):
-        block.rect("tm1", 33.0 + 36.4 * k, 100.0, 39.2 + 36.4 * k, 104.0)
-        block.rect("m5", 34.6 + 36.4 * k, 95.0, 37.6 + 36.4 * k, 99.0)
-    block.rect("tm1", 107.5, 100.2, 112.3, 103.8)
-    bottom, top = block.resistor("xrz", 111.0, 98.2)
-    block.via(top[0], 102.0, "m1", "tm1")
-    block.rect("m1", top[0] - 0.3, top[1] - 0.15, top[0] + 0.3, 102.3)
+        block.rect("tm1", 33.0 + 36.4 * k, 154.0, 39.2 + 36.4 * k, 158.0)
+        block.rect("m5", 34.6 + 36.4 * k, 149.0, 37.6 + 36.4 * k, 153.0)
+    block.rect("tm1", 107.5, 154.2, 112.3, 157.8)
+    bottom, top = block.resistor("xrz", 111.0, 152.2)
+    block.via(top[0], 156.0, "m1", "tm1")
+    block.rect("m1", top[0] - 0.3, top[1] - 0.15, top[0] + 0.3, 156.3)
     block.via(bottom[0], bottom[1], "m1", "m3")
     block.pin("fb", bottom[1], bottom[0])
     block.via(55.0, MISC + 2.0 + LEVEL, "m3", "m4")
-    block.rect("m4", 54.8, MISC + 2.0 + LEVEL - 0.2, 55.2, 93.3)
-    block.via(55.0, 93.0, "m4", "m5")
+    block.rect("m4", 54.8, MISC + 2.0 + LEVEL - 0.2, 55.2, 147.3)
+    block.via(55.0, 147.0, "m4", "m5")
 
 
 def storage(block):
     # xcfb, xcb and xct over the devices, bottom plates on the gnd strap
     capacitor(block, 114.6, 4.8, 52.6, 56.8)
     capacitor(block, 169.0, 4.8, 52.2, 56.8)
-    capacitor(block, 114.6, 64.8, 52.6, 57.5)
+    capacitor(block, 114.6, 118.8, 52.6, 57.5)
     capacitor(block, 0.6, 4.8, 100.0, 43.56)
-    capacitor(block, 57.0, 50.4, 50.0, 40.0)
-    capacitor(block, 169.0, 64.8, 52.2, 25.54)
+    capacitor(block, 57.0, 104.4, 50.0, 40.0)
+    capacitor(block, 169.0, 118.8, 52.2, 25.54)
     # fb plates joined, down to the fb line in the gap between the rows
     block.rect("tm1", 100.0, 10.0, 115.2, 14.0)
     block.rect("tm1", 166.6, 10.0, 169.6, 14.0)
-    block.rect("tm1", 147.6, 57.0, 151.5, 67.0)
-    block.via(149.55, 63.2, "m4", "tm1")
-    block.end("fb", 149.55, 63.2)
+    block.rect("tm1", 147.6, 57.0, 151.5, 121.0)
+    block.via(149.55, 117.2, "m4", "tm1")
+    block.end("fb", 149.55, 117.2)
     # vbias plate out to its line
-    block.rect("tm1", 106.0, 68.0, 110.6, 72.0)
-    block.via(VBIAS, 70.0, "m4", "tm1")
+    block.rect("tm1", 106.0, 122.0, 110.6, 126.0)
+    block.via(VBIAS, 124.0, "m4", "tm1")
     # vtail plate out to its line
-    block.rect("tm1", 220.0, 80.0, WIDTH - 0.2, 84.0)
-    block.via(WIDTH - 1.0, 82.0, "m4", "tm1")
-    block.end("vtail", WIDTH - 1.0, 82.0)
+    block.rect("tm1", 220.0, 134.0, WIDTH - 0.2, 138.0)
+    block.via(WIDTH - 1.0, 136.0, "m4", "tm1")
+    block.end("vtail", WIDTH - 1.0, 136.0)
     # bottom plates down to the gnd strap
     for x1, x2 in ((0.0, 100.6), (114.0, 221.8)):
         block.rect("m5", x1 + 0.6, 0.5, x2, 4.4)
         for x in range(int(x1) + 4, int(x2) - 2, 12):
             block.cell.via(x, 1.6, "m5", "tm1", 2, 2)
-    for x1, y1, x2, y2 in ((120.0, 62.0, 124.0, 64.4), (200.0, 62.0, 204.0, 64.4), (60.0, 48.8, 64.0, 50.0)):
+    for x1, y1, x2, y2 in ((120.0, 62.0, 124.0, 118.4), (200.0, 62.0, 204.0, 118.4), (60.0, 48.8, 64.0, 104.0)):
         block.rect("m5", x1, y1, x2, y2)
-    # xcer over the 64:1 loads, bottom plate on xct's, top plate out to its own er line
-    capacitor(block, 180.0, 93.4, 20.0, 20.0)
-    block.rect("m5", 179.4, 90.9, 200.6, 92.9)
-    block.rect("tm1", 177.2, 94.0, 181.0, 98.0)
-    block.via(ER, 96.0, "m4", "tm1")
-    block.end("er", ER, 96.0)
+    # xcer over the 128:1 loads, bottom plate on xct's, top plate out to its own er line
+    capacitor(block, 180.0, 147.4, 20.0, 20.0)
+    block.rect("m5", 179.4, 144.9, 200.6, 146.9)
+    block.rect("tm1", 177.2, 148.0, 181.0, 152.0)
+    block.via(ER, 150.0, "m4", "tm1")
+    block.end("er", ER, 150.0)
 
 
 def straps(block):
@@ -724,6 +784,13 @@ def draw(layout=None):
     lines = field(block)
     for net in {net for net, _, _ in block.ends} - set(lines):
         lines[net] = sorted({x for other, x, _ in block.ends if other == net})
+    # the array rows end their rep and eb tracks on lines of their own beside ka and kb, and only
+    # the follower row and the top array row cross the field, which keeps rep and eb light
+    for count in range(ROWS):
+        y = ARRAY + count * ROW
+        block.only[("rep", round(y - 2.0, 3))] = [REP]
+        block.only[("eb", round(y - 2.0 - LEVEL, 3))] = [EB] + (lines["eb"] if count == ROWS - 1 else [])
+    lines["rep"] = [REP] + lines["rep"]
     # rd clear of the vbias line
     lines.update({"gnd": [1.2], "ka": [105.95], "kb": [112.25], "rd": [107.6], "vtail": [WIDTH - 1.0]})
     block.route(lines)

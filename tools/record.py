@@ -3,11 +3,15 @@ import fcntl
 import subprocess
 from pathlib import Path
 
+SOURCES = ["circuit", "benches", "bolsplit", "layout", "signoff", "tools"]
+
 
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
+    # the sources only, since a record that a run writes is itself tracked
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *SOURCES],
+                           capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes to its sources" if dirty else "")
 
 
 def load(path):

@@ -18,6 +18,10 @@ bolsplit is a 2.44 GHz low-noise amplifier for a WLAN receiver on IHP SG13G2. It
                               ground
 ```
 
+The IP as drawn, with ef_buffer at the top, lna_core in the middle and ptat_bias at the bottom (`make layout`):
+
+![bolsplit, drawn by make layout](doc/bolsplit_layout.png)
+
 ## Set-up
 
 | Item | Check |
@@ -25,14 +29,23 @@ bolsplit is a 2.44 GHz low-noise amplifier for a WLAN receiver on IHP SG13G2. It
 | ngspice 45 | `ngspice -v` prints ngspice-45 |
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2` holds the ngspice models in `libs.tech/ngspice/models` and the compiled devices in `libs.tech/ngspice/osdi` |
 | signoff | on PATH, and `signoff help` prints its reference |
-| KLayout Python | `$PYTHON_EXE -c "import klayout.db"` succeeds (default `/opt/eda/bin/python3`) |
-| Python packages | `make setup` installs `requirements.txt` into `python3` |
+| make and the Python venv module | `make --version`, and `python3 -m venv --help`; `.ci/run` installs the Debian packages make and python3-venv where they are missing |
+| Python packages | `make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it (KLayout's Python module among them). Every Python step of the Makefile runs from it, and the Makefile puts it first on PATH, so that signoff's post scripts and command benches run in it too |
 
 A figure that is not met yet, or a part not built yet, stands as one line of `signoff/pending`: a key such as `bolsplit:spec:iip3` (configuration, check, row) and its reason. The list is empty at present. Pending items are still run and printed, and a run ends in SIGNOFF OPEN when every failure is on that list.
 
 ## Layout
 
-lna_core (bcd_core with cascode_mirror and C0) is drawn by `make layout`, a KLayout script on the kit's PCells (`layout/lna_core.py`), which writes `build/layout/lna_core.gds` and the picture below. Q1, Q3 and the mirror's replica unit share one interleaved array with dummies at its row ends, and Q2, RE2 and C2 mirror Q4, RE4 and C4 about the axis, on which node B lies. The core measures 312.0 by 200.9 um (62,681 um2). ptat_bias and ef_buffer are not drawn yet and are simulated from their schematics.
+`make layout` draws every block and the top cell, each by its own short KLayout script on the kit's PCells, which share only `layout/kit.py` (PCell loading, labels and the route table). Each script holds its resistors and current-carrying routes in one table of net, current at the fast corner (85 C, 2.75 V), layer, width and cuts, draws from it, and refuses an entry over the kit's current densities. `tests/test_routes.py` holds every entry and every schematic resistor to those limits.
+
+| Cell | Script | Size (um) | Matching |
+|---|---|---|---|
+| lna_core | `layout/lna_core.py` | 312.4 by 248.5 | Q1, Q3 and the mirror's replica unit in one interleaved array with dummies at its row ends; Q2, RE2 and C2 mirror Q4, RE4 and C4 about the axis, on which node B lies; balance dummies on both outputs |
+| ptat_bias | `layout/ptat_bias.py` | PTAT_SIZE | side a and side b interleaved about a common centre, the comparator pair in abba order, ratioed resistors from equal segments, dummies at every row end |
+| ef_buffer | `layout/ef_buffer.py` | 128.0 by 45.0 | the two followers and their tails mirrored about the axis |
+| bolsplit | `layout/bolsplit.py` | TOP_SIZE | the three blocks, 9.6 pF of supply decoupling, and TopMetal2 vcc and gnd straps; colp and coln equal in length, vbias and vtail clear of the RF nodes |
+
+The top cell's script also writes the LEF abstract `build/layout/bolsplit.lef`, with rfin, emitter, outp, outn, vcc and gnd as pins on their own metal and all other metal as obstruction. The pictures are written by `make layout`.
 
 ![lna_core, drawn by make layout](doc/lna_core_layout.png)
 
@@ -85,14 +98,15 @@ The model is the small-signal limit, and it lies within 0.3 dB of the -36 dBm ru
 | Command | What it does |
 |---|---|
 | `make sim CORNER=slow TEMP=85 JOBS=2` | runs every bench at one corner (CORNER defaults to typ, TEMP to the corner's own), JOBS benches at a time on one core each (default 2), each into `build/sim/CORNER/BENCH` (`CORNER_TEMP` with TEMP). Each bench's figures are printed as it ends, then a summary table, and a bench that fails or prints no figure fails the command. One run of `make sim CORNER=typ JOBS=2` with the model bench took 3 min 52 s, the longest bench (tran) 82 s |
-| `make test` | draws the core, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (14 min 7 s on 8 cores, 79 CPU-minutes, in one run of `.ci/run` on a fresh clone) |
-| `make layout` | draws lna_core into `build/layout/lna_core.gds` and `doc/lna_core_layout.png` |
+| `make test` | draws the IP, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (14 min 7 s on 8 cores, 79 CPU-minutes, in one run of `.ci/run` on a fresh clone) |
+| `make layout` | draws lna_core, ptat_bias, ef_buffer and the top cell bolsplit into `build/layout/*.gds`, writes `build/layout/bolsplit.lef` and the pictures `doc/*_layout.png` |
 | `make model CORNER=typ` | runs the model bench at one corner into `build/model/CORNER` and prints the model's parameters, its figures and the terms of its IIP3 (Q1, the conversion, the buffer), about 1 CPU-minute |
 | `make twotone CORNER=typ JOBS=2` | runs the transistor two-tone at -30 and -36 dBm a tone and records it in `doc/twotone.csv` and `doc/twotone.md`, failures too, about 4 minutes on 2 cores |
+| `make compression CORNER=typ JOBS=2` | runs the input 1 dB compression sweep on the IP extracted whole and records it in `doc/compression.csv` and `doc/compression.md`, failures too, about 71 CPU-minutes a corner |
 | `make datasheet` | renders `doc/datasheet.md` and its plots from the last `signoff run signoff/bolsplit.toml`, the model and the two-tone record, about 3 minutes |
 | `make tables` | sweeps npn13G2 for gm/IC, fT and minimum noise figure against current density, into `doc/npn13g2_tables.md` and `.png` |
 
-Both `make sim` and `make test` install the Python packages of `requirements.txt` on first use, into the `python3` that signoff's post scripts also run.
+Every target makes `build/venv` and installs the Python packages of `requirements.txt` into it on first use.
 
 ## Model
 
@@ -116,10 +130,10 @@ The datasheet conditions are L0 = 2.9 nH and L1 = 0.75 nH, each with the series 
 |---|---|---|
 | bcd_core | rfin emitter colp coln vbias vcasc vcc gnd | `circuit/bcd_core.spice` |
 | cascode_mirror | vbias vcasc vcc gnd | `circuit/cascode_mirror.spice` |
-| ptat_bias | vbias vtail vcc gnd | `circuit/ptat_bias.spice` |
-| ef_buffer | inp inn outp outn vtail vcc gnd | `circuit/ef_buffer.spice` |
+| ptat_bias | vbias vtail vcc gnd | `circuit/ptat_bias.spice`, drawn by `layout/ptat_bias.py` |
+| ef_buffer | inp inn outp outn vtail vcc gnd | `circuit/ef_buffer.spice`, drawn by `layout/ef_buffer.py` |
 | lna_core | rfin emitter colp coln vbias vcc gnd | `circuit/lna_core.spice`, drawn by `layout/lna_core.py` |
-| bolsplit | rfin emitter outp outn vcc gnd | `circuit/bolsplit.spice` |
+| bolsplit | rfin emitter outp outn vcc gnd | `circuit/bolsplit.spice`, drawn by `layout/bolsplit.py` |
 
 ## Tools
 
@@ -127,8 +141,8 @@ The datasheet conditions are L0 = 2.9 nH and L1 = 0.75 nH, each with the series 
 |---|---|
 | ngspice 45 | every simulation |
 | IHP SG13G2 PDK, under `$PDK_ROOT/ihp-sg13g2` | device models (npn13G2, rppd, cap_cmim) |
-| signoff | the project's sign-off: `signoff run signoff/bolsplit.toml` runs every bench at every corner and holds each figure to the specification, and `signoff run signoff/lna_core.toml` checks the drawn core (DRC, LVS and the gain with the core extracted). The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. |
-| KLayout, Magic and Netgen | the layout script (KLayout's Python module, `PYTHON_EXE`), and signoff's DRC, extraction and LVS |
+| signoff | the project's sign-off, with five configurations: `signoff/bolsplit.toml` runs every bench at every corner on the IP extracted whole and holds each figure to the specification; `signoff/bolsplit_drawn.toml` checks the top cell's DRC, LVS and LEF and its noise figure; `signoff/lna_core.toml`, `signoff/ptat_bias.toml` and `signoff/ef_buffer.toml` check each drawn block with a row of its own (gain, start-up, imbalance) on the amplifier with that block extracted. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. |
+| KLayout, Magic and Netgen | the layout scripts (KLayout's Python module, from `requirements.txt`), and signoff's DRC, extraction and LVS |
 | Python 3 with the packages of `requirements.txt` | measurements in `bolsplit/`, tests, tables |
 
 ngspice ties any node named gnd to node 0, also inside a subcircuit. The IP's ground pin is called gnd and must stay apart from the package ground, so every run of the project sets `set no_auto_gnd` (the signoff configuration in `[spice] init`). A deck run by hand needs that line in its `.spiceinit`, or the chip ground is tied to the bench's ground.
