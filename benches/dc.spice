@@ -15,7 +15,8 @@ xload outp outn gnd mixer_load
 .control
 set num_threads=1
 set width=1000
-tran 10n 40u 0 10n
+* the last microsecond alone is kept, which is all that the measures and the operating point read
+tran 10n 40u 39u 10n
 meas tran isupply avg i(vsup) from=39u to=40u
 meas tran vsupply avg v(supply) from=39u to=40u
 let outp_gnd = v(outp) - v(gnd)
