@@ -41,9 +41,9 @@ A figure that is not met yet, or a part not built yet, stands as one line of `si
 | Cell | Script | Size (um) | Matching |
 |---|---|---|---|
 | lna_core | `layout/lna_core.py` | 312.4 by 248.5 | Q1, Q3 and the mirror's replica unit in one interleaved array with dummies at its row ends; Q2, RE2 and C2 mirror Q4, RE4 and C4 about the axis, on which node B lies; balance dummies on both outputs |
-| ptat_bias | `layout/ptat_bias.py` | PTAT_SIZE | side a and side b interleaved about a common centre, the comparator pair in abba order, ratioed resistors from equal segments, dummies at every row end |
+| ptat_bias | `layout/ptat_bias.py` | 223.7 by 183.5 | side a and side b interleaved about a common centre, the comparator pair in abba order, ratioed resistors from equal segments, dummies at every row end |
 | ef_buffer | `layout/ef_buffer.py` | 128.0 by 45.0 | the two followers and their tails mirrored about the axis |
-| bolsplit | `layout/bolsplit.py` | TOP_SIZE | the three blocks, 9.6 pF of supply decoupling, and TopMetal2 vcc and gnd straps; colp and coln equal in length, vbias and vtail clear of the RF nodes |
+| bolsplit | `layout/bolsplit.py` | 323.9 by 545.3 | the three blocks, 9.6 pF of supply decoupling, and TopMetal2 vcc and gnd straps; colp and coln equal in length, vbias and vtail clear of the RF nodes |
 
 The top cell's script also writes the LEF abstract `build/layout/bolsplit.lef`, with rfin, emitter, outp, outn, vcc and gnd as pins on their own metal and all other metal as obstruction. The pictures are written by `make layout`.
 
@@ -51,54 +51,54 @@ The top cell's script also writes the LEF abstract `build/layout/bolsplit.lef`, 
 
 ## Results
 
-Every figure comes from one run of `signoff run signoff/bolsplit.toml` in `.ci/run` on a fresh clone, on the circuits and layout as they are committed, with lna_core extracted from its layout and ptat_bias and ef_buffer from their schematics, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
+Every figure comes from one run of `signoff run signoff/bolsplit.toml` in `.ci/run` on a fresh clone of the commit that added the dc bench's shorter record (18 min 41 s for the whole of `.ci/run` on 8 cores), on the IP extracted whole from its layout, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
 
 | Figure | Typical | Worst corner | Limit | Bench | Source |
 |---|---|---|---|---|---|
-| Differential gain (dB) | 22.0 | 21.3 (skew_hot) | at least 14 | ac | extracted core |
-| Noise figure, 290 K source (dB) | 1.82 | 2.50 (slow_hot) | at most 4.0 (3.0 at typical, stretch) | noise | extracted core |
-| S11 (dB) | -14.2 | -12.3 (fast_cold) | at most -8 | ac | extracted core |
-| Amplitude imbalance (dB) | 0.04 | 0.13 (skew_hot) | at most 1.0 | ac | extracted core |
-| Amplitude imbalance, 30 mismatch samples (dB) | 0.31 worst | 0.40 worst (skew_hot) | at most 1.0 | ac | extracted core |
-| Phase difference (deg) | 175.8 | 174.6 (fast_cold) | 180 plus or minus 10 | ac | extracted core |
-| Phase difference, 30 mismatch samples (deg) | 175.0 worst | 174.2 worst (skew_hot) | 180 plus or minus 10 | ac | extracted core |
-| Supply power at 2.5 V (mW) | 26.6 | | at most 30 | dc | extracted core |
-| Highest VCE of any npn13G2 at 2.75 V (V) | 1.22 | 1.36 (slow) | at most 1.5 | dc | extracted core |
-| Highest VCE at 2.75 V, 30 mismatch samples (V) | 1.24 worst | | at most 1.5 (project row) | dc | extracted core |
-| Q1, Q3 and buffer tail currents (mA) | 3.85, 3.85, 1.00 | | | dc | extracted core |
-| Q1 current spread over 30 mismatch samples, sigma over mean | 1.7 % | | at most 3 % (project row) | dc | extracted core |
-| Output DC offset, outp less outn (mV) | 0.10 | 0.64 (fast) | within 5 (project row) | dc | extracted core |
-| Lowest Rollett K, 0.1 to 20 GHz | 370 | 246 (fast) | at least 1 | sparam | extracted core |
-| Gain of a -40 dBm tone in a transient (dB) | 22.1 | 21.3 (skew_hot) | at least 14 | tran | extracted core |
-| Bias loop phase margin (deg) | 65 | 58 (fast) | at least 45 | loop | extracted core |
-| Cascode mirror loop phase margin (deg) | 100 | 94 (fast_cold) | at least 45 (project row) | mirror_loop | extracted core |
-| Start-up settling after the ramp (us) | 2.8 | 6.0 (slow, 100 ns ramp) | at most 20 | startup | extracted core |
-| Supply current after the ramp (mA) | 10.4 | 7.2 (slow, 100 ns ramp) | at least 2 | startup | extracted core |
-| Supply current overshoot during a ramp | 1.09 | 1.10 (slow, 10 us ramp) | at most 1.2 (project row) | startup | extracted core |
-| Supply rejection at 2.44 GHz (dB) | 20.4 | 19.5 (slow_hot) | at least 20 (stretch) | psrr | extracted core |
-| Core area (um2) | 62,681 | | reported | lvs | layout |
-| IIP3 (dBm) | -4.56 | -6.98 (slow) | at least -12 | model | model, on the extracted core |
-| Model gain less the transistors' (dB) | 0.0000001 | 0.000015 (skew_hot) | at most 0.5 | model | model |
+| Differential gain (dB) | 22.0 | 21.2 (skew_hot) | at least 14 | ac | extracted IP |
+| Noise figure, 290 K source (dB) | 1.83 | 2.49 (slow_hot) | at most 4.0 (3.0 at typical, stretch) | noise | extracted IP |
+| S11 (dB) | -14.2 | -12.2 (fast_cold) | at most -8 | ac | extracted IP |
+| Amplitude imbalance (dB) | 0.04 | 0.09 (slow_hot) | at most 1.0 | ac | extracted IP |
+| Amplitude imbalance, 30 mismatch samples (dB) | 0.40 worst | 0.51 worst (skew_hot) | at most 1.0 | ac | extracted IP |
+| Phase difference (deg) | 178.7 | 177.3 (fast_cold) | 180 plus or minus 10 | ac | extracted IP |
+| Phase difference, 30 mismatch samples (deg) | 178.1 worst | 177.5 worst (skew_hot) | 180 plus or minus 10 | ac | extracted IP |
+| Supply power at 2.5 V (mW) | 27.2 | | at most 30 | dc | extracted IP |
+| Highest VCE of any npn13G2 at 2.75 V (V) | 1.33 | 1.42 (fast_cold) | at most 1.5 | dc | extracted IP |
+| Highest VCE at 2.75 V, 30 mismatch samples (V) | 1.35 worst | | at most 1.5 (project row) | dc | extracted IP |
+| Q1, Q3 and buffer tail currents (mA) | 3.85, 3.85, 1.00 | | | dc | extracted IP |
+| Q1 current spread over 30 mismatch samples, sigma over mean | 1.85 % | | at most 3 % (project row) | dc | extracted IP |
+| Output DC offset, outp less outn (mV) | 0.02 | 0.51 (fast) | within 5 (project row) | dc | extracted IP |
+| Lowest Rollett K, 0.1 to 20 GHz | 252 | 144 (fast) | at least 1 | sparam | extracted IP |
+| Gain of a -40 dBm tone in a transient (dB) | 22.1 | 21.3 (skew_hot) | at least 14 | tran | extracted IP |
+| Bias loop phase margin (deg) | 81 | 68 (skew_hot) | at least 45 | loop | extracted IP |
+| Cascode mirror loop phase margin (deg) | 97 | 91 (fast_cold) | at least 45 (project row) | mirror_loop | extracted IP |
+| Start-up settling after the ramp (us) | 3.0 | 6.3 (slow, 100 ns ramp) | at most 20 | startup | extracted IP |
+| Supply current after the ramp (mA) | 10.8 | 7.3 (slow, 10 us ramp) | at least 2 | startup | extracted IP |
+| Supply current overshoot during a ramp | 1.12 | 1.14 (fast_cold, 10 us ramp) | at most 1.2 (project row) | startup | extracted IP |
+| Supply rejection at 2.44 GHz (dB) | 19.3 | 18.5 (slow_hot) | at least 20 (stretch) | psrr | extracted IP |
+| IP area, bounding box (um2) | 176,623 | | reported | area | layout |
+| IIP3 (dBm) | -4.70 | -7.08 (slow) | at least -12 | model | model, on the extracted IP |
+| Model gain less the transistors' (dB) | 0.000035 | 0.000035 (slow) | at most 0.5 | model | model |
 
-The supply rejection misses its stretch goal at slow_hot (19.5 dB) and at slow (19.7 dB), from ground bounce injected through the input's wiring capacitance (`doc/notes/psrr-extracted-core.md`); the row gates nothing. IIP3 is judged on the behavioural model. Beside it, the long transistor two-tone of the whole amplifier (`make twotone`, recorded in `doc/twotone.md`, 2.432 and 2.448 GHz) reads at the lower product, in dBm:
+The supply rejection misses its stretch goal at five of the six corners (18.5 dB at slow_hot), from ground bounce injected through the input's wiring capacitance (`doc/notes/psrr-extracted-core.md`); the row gates nothing. The imbalance under mismatch, 0.40 dB at typ and 0.51 dB at skew_hot at worst, is set by the devices' own mismatch, and the aim of 0.3 dB is not met. The IP's area, 0.177 mm2, is over the aim of 0.1 mm2, since lna_core alone takes 77,631 um2 and ptat_bias 41,049 um2. IIP3 is judged on the behavioural model. Beside it, the long transistor two-tone of the whole amplifier (`make twotone`, recorded in `doc/twotone.md`, 2.432 and 2.448 GHz) reads at the lower product, in dBm:
 
 | Corner | Model | Transistors, -30 dBm a tone | Transistors, -36 dBm a tone |
 |---|---|---|---|
-| typ | -4.56 | -4.85 | -4.60 |
-| slow | -6.98 | -7.47 | -7.07 |
-| slow_hot | -3.12 | -4.21 | -3.98 |
-| fast | -2.80 | -2.86 | -2.64 |
-| fast_cold | -6.53 | -6.62 | -6.25 |
-| skew_hot | -1.83 | not run | not run |
+| typ | -4.70 | -4.84 | -4.59 |
+| slow | -7.08 | -7.51 | -7.09 |
+| slow_hot | -3.31 | -4.04 | -3.89 |
+| fast | -2.95 | -2.74 | -2.56 |
+| fast_cold | -6.57 | -6.58 | -6.18 |
+| skew_hot | -2.01 | not run | not run |
 
-The model is the small-signal limit, and it lies within 0.3 dB of the -36 dBm runs except at slow_hot, where it reads 0.9 dB high (`doc/notes/model-against-two-tone.md`). The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figures and the main curves. `signoff run signoff/lna_core.toml` holds the gain of the whole amplifier with lna_core extracted at the five locked corners, and the core's DRC and LVS, and ends in SIGNOFF PASS.
+The model is the small-signal limit, and it lies within 0.4 dB of the -36 dBm runs except at slow_hot, where it reads 0.6 dB high (`doc/notes/model-against-two-tone.md`). The input 1 dB compression point, from `make compression` (`doc/compression.md`), is -15.9 dBm at typ and -15.2 dBm at slow_hot, run on the IP extracted whole before ptat_bias's array was doubled, which moved Q1's current by 0.1 %. The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figures and the main curves. `signoff/lna_core.toml`, `signoff/ptat_bias.toml` and `signoff/ef_buffer.toml` hold each block's DRC and LVS and a row with that block extracted, and `signoff/bolsplit_drawn.toml` the top cell's DRC, LVS and LEF and its noise figure; each ended in SIGNOFF PASS in the same run, with `signoff/pending` empty.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim CORNER=slow TEMP=85 JOBS=2` | runs every bench at one corner (CORNER defaults to typ, TEMP to the corner's own), JOBS benches at a time on one core each (default 2), each into `build/sim/CORNER/BENCH` (`CORNER_TEMP` with TEMP). Each bench's figures are printed as it ends, then a summary table, and a bench that fails or prints no figure fails the command. One run of `make sim CORNER=typ JOBS=2` with the model bench took 3 min 52 s, the longest bench (tran) 82 s |
-| `make test` | draws the IP, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (14 min 7 s on 8 cores, 79 CPU-minutes, in one run of `.ci/run` on a fresh clone) |
+| `make test` | draws the IP, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (18 min 41 s on 8 cores, in one run of `.ci/run` on a fresh clone) |
 | `make layout` | draws lna_core, ptat_bias, ef_buffer and the top cell bolsplit into `build/layout/*.gds`, writes `build/layout/bolsplit.lef` and the pictures `doc/*_layout.png` |
 | `make model CORNER=typ` | runs the model bench at one corner into `build/model/CORNER` and prints the model's parameters, its figures and the terms of its IIP3 (Q1, the conversion, the buffer), about 1 CPU-minute |
 | `make twotone CORNER=typ JOBS=2` | runs the transistor two-tone at -30 and -36 dBm a tone and records it in `doc/twotone.csv` and `doc/twotone.md`, failures too, about 4 minutes on 2 cores |
@@ -110,7 +110,7 @@ Every target makes `build/venv` and installs the Python packages of `requirement
 
 ## Model
 
-`bolsplit/model.py` composes the amplifier from two blocks: the core (source, package, input network with Q1 and the BCD conversion, loaded by the real buffer) and the buffer (ef_buffer driven from two 80-ohm sources at the core's idle level, into the mixer load). Its nonlinear elements are Q1 (the 32 units as one), Q2 and Q4 (the conversion) and the two followers (the buffer). The collector current of each, beyond its small-signal part, is g2 u^2 + g3 u^3 of its own base-emitter voltage u. The coefficients come from a single-tone compression run of each element's transistor at its own bias (8 mV at 200 MHz, a fifth-order fit). The linear responses come from ac runs of each block from its input and from a unit current at each element, at 1 kHz, 8 and 16 MHz, 2.40 to 2.48 GHz and 4.864 to 4.896 GHz, so the second-order currents at the difference tone and near the second harmonic meet the impedances at their own frequencies. The gain, imbalance and noise figure compose the two blocks' responses and noise. The model bench (`benches/model.py`) runs them through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with lna_core extracted, and prints iip3_dbm and gain_error_db against the whole amplifier's own ac run. Each block's responses are simulated in its real surroundings, so the composed gain meets the whole amplifier's to the solver's precision, and gain_error_db shows that the composition loses no loading between the blocks.
+`bolsplit/model.py` composes the amplifier from two blocks: the core (source, package, input network with Q1 and the BCD conversion, loaded by the real buffer) and the buffer (ef_buffer driven from two 80-ohm sources at the core's idle level, into the mixer load). Its nonlinear elements are Q1 (the 32 units as one), Q2 and Q4 (the conversion) and the two followers (the buffer). The collector current of each, beyond its small-signal part, is g2 u^2 + g3 u^3 of its own base-emitter voltage u. The coefficients come from a single-tone compression run of each element's transistor at its own bias (8 mV at 200 MHz, a fifth-order fit). The linear responses come from ac runs of each block from its input and from a unit current at each element, at 1 kHz, 8 and 16 MHz, 2.40 to 2.48 GHz and 4.864 to 4.896 GHz, so the second-order currents at the difference tone and near the second harmonic meet the impedances at their own frequencies. The gain, imbalance and noise figure compose the two blocks' responses and noise. The model bench (`benches/model.py`) runs them through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` on the IP extracted whole, and prints iip3_dbm and gain_error_db against the whole amplifier's own ac run. Each block's responses are simulated in its real surroundings, so the composed gain meets the whole amplifier's to the solver's precision, and gain_error_db shows that the composition loses no loading between the blocks.
 
 ## Ports
 
@@ -118,7 +118,7 @@ Every target makes `build/venv` and installs the Python packages of `requirement
 |---|---|---|
 | rfin | RF input | input pad, reached from the 50-ohm source through L0 |
 | emitter | RF ground | emitter pad of Q1, down-bonded to the package ground through L1 |
-| outp, outn | RF output | balanced output into the mixer input (150 fF and 1 kohm a side). At idle the common mode is 1.07 V at typ (0.71 to 1.41 V over the corners) and the offset between the two is under 1 mV (dc bench, cm_v and offset_mv) |
+| outp, outn | RF output | balanced output into the mixer input (150 fF and 1 kohm a side). At idle the common mode is 1.19 V at typ (0.86 to 1.50 V over the corners and supplies) and the offset between the two is under 1 mV (dc bench, cm_v and offset_mv) |
 | vcc | supply | 2.25 to 2.75 V, through one supply bondwire |
 | gnd | ground | chip ground, two ground down-bonds |
 

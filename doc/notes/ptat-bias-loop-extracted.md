@@ -54,3 +54,7 @@ The start-up bench on the IP extracted whole, `signoff sim signoff/bolsplit.toml
 The overshoot on the other two ramps is at most 1.032. The supply current after the ramp is at least 7.17 mA, and the highest VCE at 2.75 V is 1.425 V at fast_cold, as before (`signoff sim signoff/bolsplit.toml dc`).
 
 The crossings of the specification's ranges (see the note on the crossings) were run again for the loop and the start-up, with `tools/crossings.toml`, on the IP extracted whole. The lowest margin is now 54.0 deg at ff_hot_low, where the old drawing read 54.5 deg. The old drawing read 43.7 deg at hbt_bcs_cold and 46.1 deg at tt_cold_high, and these now read 74.0 and 75.7 deg. The start-up overshoot on the 10 us ramp at tt_cold_low rose from 1.179 to 1.198, against the project's limit of 1.2. There the cell comes up only in the last microsecond of the ramp, and the comparator is still slewing when the current passes its final value. Without xcer it reads 1.190 (the same run by hand with xcer taken out of the netlist).
+
+## With side a and side b at 64 units
+
+Side a and side b were later doubled for the spread of the bias under mismatch (see the note on the bias spread), which took xrk from five to four stripes and made the block 54 um taller. The nets of the loop kept their routes. In the CI run of `signoff run signoff/bolsplit.toml` the loop bench reads 81.08, 93.24, 69.91, 74.50, 75.64 and 67.82 deg at typ, slow, slow_hot, fast, fast_cold and skew_hot, and the overshoot on the 10 us ramp 1.119, 1.121, 1.052, 1.056, 1.137 and 1.080. At the crossings the lowest margin is 54.5 deg at ff_hot_low, and the overshoot at tt_cold_low reads 1.198 (see the note on the crossings).
