@@ -367,6 +367,12 @@ xrc4_9 n1_8 n1 gnd rppd w=0.5u l=54.205u
 xqt1 e1 rep et1 gnd npn13G2 Nx=1
 xret1 et1 gnd gnd rppd w=1u l=2.815u b=9
 
+* n1 clamp
+* n1 feeds nothing. while the loop slews up on a supply ramp, xq4 and xqg1 are cut off and
+* n1 rose to vcc, 1.52 v over e1 at skew_hot. the diode holds n1 within a vbe of ca, and at
+* balance it sits at zero volts.
+xqcl n1 n1 ca gnd npn13G2 Nx=1
+
 * headroom guard
 * below about 2.2 V at 85 C and 1.95 V at -40 C, ca falls to vr and xqg1 steers the tail
 * to the lowering side. the cell then holds ca there and fails low while the comparator still

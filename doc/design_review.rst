@@ -213,3 +213,8 @@ The drawn core was read as at a layout review, with short runs on its extracted 
      - minor
      - The Makefile makes a virtual environment under ``build/venv`` and runs every Python step from it, and puts it first on PATH for signoff's post scripts and command benches.
      - ``.ci/run`` on a clean clone with an empty HOME and ``/usr/bin/python3`` (the distribution's 3.13) first on PATH.
+   * - 22
+     - VCE was read at the operating point alone. After a 100 ns supply ramp stacked devices carry 2.74 V for about 1 us.
+     - serious
+     - A diode clamp on n1 holds the 10 us ramp. Faster ramps stay pending.
+     - Rows ramp_vce and ramp_vce_fast.

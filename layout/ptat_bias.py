@@ -10,6 +10,8 @@ SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circ
 
 PITCH = 6.3
 SLOTS = 18
+# the start-up row's extra slot, left of the others
+LEFT = -PITCH
 ROW = 13.5
 STRIP = -4.35
 LEVEL = 0.8
@@ -436,7 +438,7 @@ def tail(block):
 
 
 def misc(block):
-    # start-up stack, clamp, shunt stage, headroom guard and cascodes
+    # start-up stack, clamp, shunt stage, headroom guard and cascodes, the n1 clamp at the left end
     y = MISC
     gnd = TAIL + 3.6
     units = {}
@@ -454,6 +456,7 @@ def misc(block):
         15: ("unit", "n1", "vr", "eg", 1, False, None),
         16: ("unit", "ca", "vk", "ka", 1, False, None),
         17: ("unit", "cb", "vk", "kb", 1, False, None),
+        -1: ("diode", "n1", "n1", "ca", 1, True, None),
     })
     up = {"s1": 0, "c5": 0, "fb": 0, "n3": 1, "vcc": 2, "vbias": 3, "n1": 4, "ca": 5, "cb": 6}
     # nr between na and rd, which follow it, and na next to the row
@@ -461,8 +464,12 @@ def misc(block):
     row(block, y, units, up, down, gnd)
     # vbias reaches xrba through the follower row
     block.only[("vbias", round(y + 2.0 + LEVEL * up["vbias"], 3))] = [VBIAS]
-    for boundary in range(SLOTS + 1):
-        x = min(max(PITCH * boundary, 0.25), PITCH * SLOTS - 0.25)
+    for boundary in range(-1, SLOTS + 1):
+        x = min(max(PITCH * boundary, LEFT + 0.25), PITCH * SLOTS - 0.25)
+        if boundary < 0:
+            # no comparator tie below to join, so a via of its own onto the gnd track
+            tie(block, x, y, gnd)
+            continue
         block.cell.tie(x, y)
         block.rect("m1", x - 0.25, gnd - 0.15, x + 0.25, y - 3.0)
 
@@ -675,8 +682,8 @@ def storage(block):
 
 
 def straps(block):
-    block.cell.wire(ROUTES["gnd"], (STRAP / 2, STRAP / 2), (WIDTH - STRAP / 2, STRAP / 2))
-    block.cell.wire(ROUTES["vcc"], (STRAP / 2, HEIGHT - STRAP / 2), (WIDTH - STRAP / 2, HEIGHT - STRAP / 2))
+    block.cell.wire(ROUTES["gnd"], (LEFT + STRAP / 2, STRAP / 2), (WIDTH - STRAP / 2, STRAP / 2))
+    block.cell.wire(ROUTES["vcc"], (LEFT + STRAP / 2, HEIGHT - STRAP / 2), (WIDTH - STRAP / 2, HEIGHT - STRAP / 2))
     block.cell.label("tm1", WIDTH / 2, STRAP / 2, "gnd")
     block.cell.label("tm1", WIDTH / 2, HEIGHT - STRAP / 2, "vcc")
     block.cell.label("m4", VBIAS, HEIGHT - 0.3, "vbias")

@@ -1,20 +1,22 @@
 # Layout of ptat_bias
 
-`layout/ptat_bias.py` draws ptat_bias from the kit's PCells. Run alone, or by `make layout`, it writes `build/layout/ptat_bias.gds` and `doc/ptat_bias_layout.png`. Its `draw()` returns the cell for the top level. The block is 223.7 by 183.5 um. It takes every resistor's l and b from `circuit/ptat_bias.spice`, and every resistor's width from its entry in `ROUTES`.
+`layout/ptat_bias.py` draws ptat_bias from the kit's PCells. Run alone, or by `make layout`, it writes `build/layout/ptat_bias.gds` and `doc/ptat_bias_layout.png`. Its `draw()` returns the cell for the top level. The block is 230.0 by 183.5 um. It takes every resistor's l and b from `circuit/ptat_bias.spice`, and every resistor's width from its entry in `ROUTES`.
 
 ## Floorplan
 
-The transistors lie in rows of 18 slots at a pitch of 6.3 um on the left, and the resistors in a field of two tiers on the right.
+The transistors lie in rows of 18 slots at a pitch of 6.3 um on the left, the start-up row with one more slot at its left end, and the resistors in a field of two tiers on the right.
 
 | Row, from the bottom | Contents |
 |---|---|
 | Side a and b array, eight rows | 64 side-a and 64 side-b units in pairs, the side-a unit of a pair on alternate sides from row to row and pair to pair, so every row, and with it the array, has both sides on one centroid. A dummy closes each row end, sixteen in all. |
 | Follower row | xqf, xqdf, the eight xqtt units and xqdt, the four xqsf sinks, xqvt1, xqt1 and xqr |
 | Comparator row | xq3 and xq4 in ABBA order, with a dummy at each end |
-| Start-up row | the xqs stack, xqst, the clamp, the shunt stage, xqg1, xqka and xqkb |
+| Start-up row | xqcl, the n1 clamp, in the slot at the left end, then the xqs stack, xqst, the anti-windup clamp, the shunt stage, xqg1, xqka and xqkb |
 | Top | xcm as three units, over wiring only |
 
 Every unit resistor of the side a type (xrea, xresf, xrevt1, xret1) is bent nine times and lies under the pair that holds its transistor, with its emitter contact on the side of that transistor. The array dummies each have their own resistor of four stripes under them. The collectors run on Metal3 tracks above the units and the bases and emitters on tracks below them, and the substrate is contacted on every side of every ring. The gnd line runs on Metal4 at the left end of the rows, and the ka, rep, eb and kb lines at the right end, each through all eight array rows. Of the rep and eb tracks only two cross the field, the follower row's rep track to xrba and the top array row's eb track to xrxb. In the start-up row nr's track lies between those of na and rd, which follow nr, and nets that move with the loop are kept at least a track away from nr, rd and na. The loop closes through nr above a few MHz, so its wiring sets the phase margin (see the note on the loop margin of the IP extracted whole).
+
+xqcl sits in a slot of its own at the left end of the start-up row, because the rows are full and the field meets their right ends, and the comparator row keeps its abba order and its end dummies. It is drawn as a diode like the xqs units, its collector up to the start-up row's n1 track and its emitter up to the ca track beside it, so both tracks run the whole length of the row, above it and clear of the nr, rd and na tracks below it. The outer side of its ring has a via of its own onto the comparator row's gnd track, and the vcc and gnd straps reach the new left edge.
 
 The lower tier of the field starts at 55 um, level with the fifth array row, so that the field keeps its place against the follower, comparator and start-up rows. The routes between them are drawn as with four array rows, apart from fb at xrk and the wider ca path. The lower tier holds the resistors with a gnd end: the divider, xreg, xrcomp, xr2, xrer and xrxb. Their gnd contacts reach the gnd strap on Metal1 through the space below the field. The upper tier holds those with a vcc end, with their vcc contacts in the vcc strap: xrx, xrp, xrd, the comparator loads, the 128:1 loads and xrba. The other contacts of both tiers meet between them, at 117.3 um, where each net goes up or down on its own Metal4 line to the Metal3 tracks of the rows. The two comparator loads interleave their nine segments each as ACCA, and the nine segments of their replica xrcr lie in one run to the right of them. The eight xrla segments sit at stripes 1, 4, 7 and so on to 22 of the twenty-four 128:1 stripes, and the xrlb chain steps over each of them on Metal2 below the ca bar. Other segments that are not neighbours are joined on Metal2 as well.
 
@@ -65,17 +67,17 @@ From `signoff run signoff/ptat_bias.toml -j 2` (SIGNOFF PASS), with the layout o
 
 | Figure | Value |
 |---|---|
-| ptat_bias.area_um2 | 41049 |
-| ptat_bias.wiring_fF | 3260 |
-| startup.settle_us at typ, tramp 100 ns, 10 us, 1 ms | 3.04, 0.16, 0 |
-| startup.settle_us at slow | 6.29, 0.71, 0 |
-| startup.settle_us at slow_hot | 5.21, 0.43, 0 |
-| startup.settle_us at fast | 1.35, 0.12, 0 |
-| startup.settle_us at fast_cold | 1.74, 0.13, 0 |
+| ptat_bias.area_um2 | 42205 |
+| ptat_bias.wiring_fF | 3283 |
+| startup.settle_us at typ, tramp 100 ns, 10 us, 1 ms | 3.03, 0.16, 0 |
+| startup.settle_us at slow | 6.29, 0.69, 0 |
+| startup.settle_us at slow_hot | 5.21, 0.40, 0 |
+| startup.settle_us at fast | 1.32, 0.12, 0 |
+| startup.settle_us at fast_cold | 1.74, 0.14, 0 |
 
-The wiring capacitance includes the resistor bodies and the MIM bottom plates. Of it, n3 carries 116 fF, fb 121 fF, rep 199 fF and eb 207 fF. nr, rd and n3 carry the same capacitance, to the same nets, as with four array rows. n1 gained 0.7 fF onto ca, whose start-up row track is wider now.
+The wiring capacitance includes the resistor bodies and the MIM bottom plates. Of it, n3 carries 118 fF, fb 120 fF, rep 199 fF and eb 207 fF. nr and rd carry the same capacitance, to the same nets, as with four array rows. n1 carries 69 fF and ca 51 fF, 16 fF of it between them, since their tracks run side by side along the start-up row to xqcl. The ca track passes 0.45 um below the edge of the Metal5 plates of xcm, which puts 2.5 fF between ca and n3.
 
-On the IP extracted whole, with `signoff sim signoff/bolsplit.toml loop --corner typ,slow,slow_hot,fast,fast_cold --samples 0`, the loop margin is 81.08, 93.24, 69.91, 74.50 and 75.64 deg. `signoff sim signoff/bolsplit.toml dc --corner typ --samples 30` reads bias_mismatch 0.0185, where the schematics read 0.0163, and 27.16 mW at typ. `signoff sim signoff/bolsplit.toml startup --corner typ --samples 0` settles in 3.04, 0.16 and 0 us, with an overshoot of 1.119 on the 10 us ramp.
+On the IP extracted whole, with `signoff sim signoff/bolsplit.toml loop --corner typ,slow,slow_hot,fast,fast_cold --samples 0`, the loop margin is 79.83, 92.48, 70.87, 73.07 and 75.84 deg. `signoff sim signoff/bolsplit.toml dc --corner typ --samples 30` reads bias_mismatch 0.0247, where the schematics read 0.0181, and 27.16 mW at typ. Before xqcl the same runs read 0.0185 and 0.0163. The added device moves the fixed-seed draw of every device after it, and the schematics read 0.0181 as well with xqcl tied off to gnd, so the clamp itself does not move the spread. `signoff sim signoff/bolsplit.toml startup --corner typ --samples 0` settles in 3.03, 0.16 and 0 us, with an overshoot of 1.113 on the 10 us ramp.
 
 ## Found while drawing
 
