@@ -32,7 +32,7 @@ The IP as drawn, with ef_buffer at the top, lna_core in the middle and ptat_bias
 | make and the Python venv module | `make --version`, and `python3 -m venv --help`; `.ci/run` installs the Debian packages make and python3-venv where they are missing |
 | Python packages | `make setup` makes a virtual environment in `build/venv` and installs `requirements.txt` into it (KLayout's Python module among them). Every Python step of the Makefile runs from it, and the Makefile puts it first on PATH, so that signoff's post scripts and command benches run in it too |
 
-A figure that is not met yet, or a part not built yet, stands as one line of `signoff/pending`: a key such as `bolsplit:spec:iip3` (configuration, check, row) and its reason. The list is empty at present. Pending items are still run and printed, and a run ends in SIGNOFF OPEN when every failure is on that list.
+A figure that is not met yet, or a part not built yet, stands as one line of `signoff/pending`: a key such as `bolsplit:spec:iip3` (configuration, check, row) and its reason. Pending items are still run and printed, and a run ends in SIGNOFF OPEN when every failure is on that list. The list holds one row at present, ramp_vce_fast (see Results), so `signoff run signoff/bolsplit.toml` ends in SIGNOFF OPEN, which is not a sign-off.
 
 ## Layout
 
@@ -41,7 +41,7 @@ A figure that is not met yet, or a part not built yet, stands as one line of `si
 | Cell | Script | Size (um) | Matching |
 |---|---|---|---|
 | lna_core | `layout/lna_core.py` | 312.4 by 248.5 | Q1, Q3 and the mirror's replica unit in one interleaved array with dummies at its row ends; Q2, RE2 and C2 mirror Q4, RE4 and C4 about the axis, on which node B lies; balance dummies on both outputs |
-| ptat_bias | `layout/ptat_bias.py` | 223.7 by 183.5 | side a and side b interleaved about a common centre, the comparator pair in abba order, ratioed resistors from equal segments, dummies at every row end |
+| ptat_bias | `layout/ptat_bias.py` | 230.0 by 183.5 | side a and side b interleaved about a common centre, the comparator pair in abba order, ratioed resistors from equal segments, dummies at every row end |
 | ef_buffer | `layout/ef_buffer.py` | 128.0 by 45.0 | the two followers and their tails mirrored about the axis |
 | bolsplit | `layout/bolsplit.py` | 323.9 by 545.3 | the three blocks, 9.6 pF of supply decoupling, and TopMetal2 vcc and gnd straps; colp and coln equal in length, vbias and vtail clear of the RF nodes |
 
@@ -51,7 +51,7 @@ The top cell's script also writes the LEF abstract `build/layout/bolsplit.lef`, 
 
 ## Results
 
-Every figure comes from one run of `signoff run signoff/bolsplit.toml` in `.ci/run` on a fresh clone of the commit that added the dc bench's shorter record (18 min 41 s for the whole of `.ci/run` on 8 cores), on the IP extracted whole from its layout, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
+Every figure comes from one run of `signoff run signoff/bolsplit.toml -j 8` on the commit that added the n1 clamp of ptat_bias (19 min on 8 cores), on the IP extracted whole from its layout, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
 
 | Figure | Typical | Worst corner | Limit | Bench | Source |
 |---|---|---|---|---|---|
@@ -59,28 +59,30 @@ Every figure comes from one run of `signoff run signoff/bolsplit.toml` in `.ci/r
 | Noise figure, 290 K source (dB) | 1.83 | 2.49 (slow_hot) | at most 4.0 (3.0 at typical, stretch) | noise | extracted IP |
 | S11 (dB) | -14.2 | -12.2 (fast_cold) | at most -8 | ac | extracted IP |
 | Amplitude imbalance (dB) | 0.04 | 0.09 (slow_hot) | at most 1.0 | ac | extracted IP |
-| Amplitude imbalance, 30 mismatch samples (dB) | 0.40 worst | 0.51 worst (skew_hot) | at most 1.0 | ac | extracted IP |
+| Amplitude imbalance, 30 mismatch samples (dB) | 0.33 worst | 0.44 worst (skew_hot) | at most 1.0 | ac | extracted IP |
 | Phase difference (deg) | 178.7 | 177.3 (fast_cold) | 180 plus or minus 10 | ac | extracted IP |
-| Phase difference, 30 mismatch samples (deg) | 178.1 worst | 177.5 worst (skew_hot) | 180 plus or minus 10 | ac | extracted IP |
+| Phase difference, 30 mismatch samples (deg) | 178.1 worst | 177.4 worst (skew_hot) | 180 plus or minus 10 | ac | extracted IP |
 | Supply power at 2.5 V (mW) | 27.2 | | at most 30 | dc | extracted IP |
 | Highest VCE of any npn13G2 at 2.75 V (V) | 1.33 | 1.42 (fast_cold) | at most 1.5 | dc | extracted IP |
 | Highest VCE at 2.75 V, 30 mismatch samples (V) | 1.35 worst | | at most 1.5 (project row) | dc | extracted IP |
 | Q1, Q3 and buffer tail currents (mA) | 3.85, 3.85, 1.00 | | | dc | extracted IP |
-| Q1 current spread over 30 mismatch samples, sigma over mean | 1.85 % | | at most 3 % (project row) | dc | extracted IP |
-| Output DC offset, outp less outn (mV) | 0.02 | 0.51 (fast) | within 5 (project row) | dc | extracted IP |
+| Q1 current spread over 30 mismatch samples, sigma over mean | 2.47 % | | at most 3 % (project row) | dc | extracted IP |
+| Output DC offset, outp less outn (mV) | 0.02 | 0.50 (fast) | within 5 (project row) | dc | extracted IP |
 | Lowest Rollett K, 0.1 to 20 GHz | 252 | 144 (fast) | at least 1 | sparam | extracted IP |
 | Gain of a -40 dBm tone in a transient (dB) | 22.1 | 21.3 (skew_hot) | at least 14 | tran | extracted IP |
-| Bias loop phase margin (deg) | 81 | 68 (skew_hot) | at least 45 | loop | extracted IP |
+| Bias loop phase margin (deg) | 80 | 69 (skew_hot) | at least 45 | loop | extracted IP |
 | Cascode mirror loop phase margin (deg) | 97 | 91 (fast_cold) | at least 45 (project row) | mirror_loop | extracted IP |
 | Start-up settling after the ramp (us) | 3.0 | 6.3 (slow, 100 ns ramp) | at most 20 | startup | extracted IP |
 | Supply current after the ramp (mA) | 10.8 | 7.3 (slow, 10 us ramp) | at least 2 | startup | extracted IP |
-| Supply current overshoot during a ramp | 1.12 | 1.14 (fast_cold, 10 us ramp) | at most 1.2 (project row) | startup | extracted IP |
+| Supply current overshoot during a ramp | 1.11 | 1.13 (fast_cold, 10 us ramp) | at most 1.2 (project row) | startup | extracted IP |
+| Highest VCE of any npn13G2 through a 10 us or 1 ms supply ramp at 2.75 V (V) | 1.34 | 1.43 (fast_cold, 10 us ramp) | at most 1.5 (project row) | ramp | extracted IP |
+| Highest VCE of any npn13G2 through a 100 ns, 1 us or 3 us supply ramp at 2.75 V (V) | 2.74 | 2.74 (slow, 100 ns ramp) | at most 1.5 (project row), not met | ramp | extracted IP |
 | Supply rejection at 2.44 GHz (dB) | 19.3 | 18.5 (slow_hot) | at least 20 (stretch) | psrr | extracted IP |
 | IP area, bounding box (um2) | 176,623 | | reported | area | layout |
 | IIP3 (dBm) | -4.70 | -7.08 (slow) | at least -12 | model | model, on the extracted IP |
 | Model gain less the transistors' (dB) | 0.000035 | 0.000035 (slow) | at most 0.5 | model | model |
 
-The supply rejection misses its stretch goal at five of the six corners (18.5 dB at slow_hot), from ground bounce injected through the input's wiring capacitance (`doc/notes/psrr-extracted-core.md`); the row gates nothing. The imbalance under mismatch, 0.40 dB at typ and 0.51 dB at skew_hot at worst, is set by the devices' own mismatch, and the aim of 0.3 dB is not met. The IP's area, 0.177 mm2, is over the aim of 0.1 mm2, since lna_core alone takes 77,631 um2 and ptat_bias 41,049 um2. IIP3 is judged on the behavioural model. Beside it, the long transistor two-tone of the whole amplifier (`make twotone`, recorded in `doc/twotone.md`, 2.432 and 2.448 GHz) reads at the lower product, in dBm:
+The ramp rows read the highest VCE of any npn13G2 from the start of a linear supply ramp at the package pin to 50 us after its end. The bias follows the supply 1 to 2 us late, and on ramps of 7 us and less single devices of the bias cell's stacks carry up to the whole supply while it catches up: 2.74 V on the 100 ns ramp, 2.24 to 2.74 V on the 1 us ramp and 1.59 to 2.08 V on the 3 us ramp. Row ramp_vce_fast is unmet after three recorded attempts and stands on the pending list with that figure. The best attempt, a fast start of the bias with faster base feeds, read 1.498 V on the 100 ns ramp on the schematics but 1.546 V on the 1 us ramp, and was not carried (`doc/notes/supply-ramp-vce.md`). A supply must therefore rise from 0 to 2.75 V in 10 us or more. The supply rejection misses its stretch goal at five of the six corners (18.5 dB at slow_hot), from ground bounce injected through the input's wiring capacitance (`doc/notes/psrr-extracted-core.md`); the row gates nothing. The imbalance under mismatch, 0.33 dB at typ and 0.44 dB at skew_hot at worst, is set by the devices' own mismatch, and the aim of 0.3 dB is not met. The IP's area, 0.177 mm2, is over the aim of 0.1 mm2, since lna_core alone takes 77,631 um2 and ptat_bias 42,205 um2. IIP3 is judged on the behavioural model. Beside it, the long transistor two-tone of the whole amplifier (`make twotone`, recorded in `doc/twotone.md`, 2.432 and 2.448 GHz) reads at the lower product, in dBm:
 
 | Corner | Model | Transistors, -30 dBm a tone | Transistors, -36 dBm a tone |
 |---|---|---|---|
@@ -91,7 +93,7 @@ The supply rejection misses its stretch goal at five of the six corners (18.5 dB
 | fast_cold | -6.57 | -6.58 | -6.18 |
 | skew_hot | -2.01 | not run | not run |
 
-The model is the small-signal limit, and it lies within 0.4 dB of the -36 dBm runs except at slow_hot, where it reads 0.6 dB high (`doc/notes/model-against-two-tone.md`). The input 1 dB compression point, from `make compression` (`doc/compression.md`), is -15.9 dBm at typ and -15.2 dBm at slow_hot, run on the IP extracted whole before ptat_bias's array was doubled, which moved Q1's current by 0.1 %. The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figures and the main curves. `signoff/lna_core.toml`, `signoff/ptat_bias.toml` and `signoff/ef_buffer.toml` hold each block's DRC and LVS and a row with that block extracted, and `signoff/bolsplit_drawn.toml` the top cell's DRC, LVS and LEF and its noise figure; each ended in SIGNOFF PASS in the same run, with `signoff/pending` empty.
+The model is the small-signal limit, and it lies within 0.4 dB of the -36 dBm runs except at slow_hot, where it reads 0.6 dB high (`doc/notes/model-against-two-tone.md`). The input 1 dB compression point, from `make compression` (`doc/compression.md`), is -15.9 dBm at typ and -15.2 dBm at slow_hot, run on the IP extracted whole before ptat_bias's array was doubled, which moved Q1's current by 0.1 %. The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figures and the main curves. `signoff/lna_core.toml`, `signoff/ptat_bias.toml` and `signoff/ef_buffer.toml` hold each block's DRC and LVS and a row with that block extracted, and `signoff/bolsplit_drawn.toml` the top cell's DRC, LVS and LEF and its noise figure; each ended in SIGNOFF PASS in the `.ci/run` named under Use, where `signoff/bolsplit.toml` ended in SIGNOFF OPEN with ramp_vce_fast its one open row.
 
 ## Use
 
