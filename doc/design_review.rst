@@ -192,7 +192,7 @@ The drawn core was read as at a layout review, with short runs on its extracted 
      - Q1's units return through one Metal3 track a row: about 1.7 ohm in common against 2 ohm of RE1, a 16 % spread of unit currents and an estimated 4 mV of output offset against Q3's return.
      - serious
      - Q1 and Q3 return on alternate sides row by row, so each gap between rows holds one net under a TopMetal1 bar 12 um wide, and the bars join a bus on each side. The script's own network estimate gives 18.8 and 17.2 mohm in common and 0.22 mV between feet at 0.12 mA a unit (design note on the layout of lna_core).
-     - Row offset at every corner (0.11 mV at typ). The dc bench's 30 mismatch samples at typ on the IP extracted whole: offset_mv has a sigma of 7.75 mV and spans -13.8 to 22.6 mV, mostly Q1 against Q3 and the two followers by a hand estimate (design note on the output offset).
+     - Row offset at every corner (0.11 mV at typ). The dc bench's 30 mismatch samples at typ on the IP extracted whole: offset_mv has a sigma of 8.02 mV and spans -15.8 to 18.7 mV, mostly Q1 against Q3 and the two followers by a hand estimate (design note on the output offset).
    * - 18
      - colp carried 13.8 fF of wiring and coln 4.0 fF, and colp reached node B through 5.2 fF of wiring against 0.2 fF from coln, so the balance leaned on wiring.
      - serious

@@ -51,7 +51,7 @@ The top cell's script also writes the LEF abstract `build/layout/bolsplit.lef`, 
 
 ## Results
 
-Every figure comes from one run of `signoff run signoff/bolsplit.toml -j 8` on the commit that added the n1 clamp of ptat_bias (19 min on 8 cores), on the IP extracted whole from its layout, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
+Every figure comes from one run of `signoff run signoff/bolsplit.toml -j 8` on the commit that added the n1 clamp of ptat_bias (19 min on 8 cores), and the `.ci/run` on a fresh clone of the commit after it read the same values. They are on the IP extracted whole from its layout, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
 
 | Figure | Typical | Worst corner | Limit | Bench | Source |
 |---|---|---|---|---|---|
@@ -93,14 +93,14 @@ The ramp rows read the highest VCE of any npn13G2 from the start of a linear sup
 | fast_cold | -6.57 | -6.58 | -6.18 |
 | skew_hot | -2.01 | not run | not run |
 
-The model is the small-signal limit, and it lies within 0.4 dB of the -36 dBm runs except at slow_hot, where it reads 0.6 dB high (`doc/notes/model-against-two-tone.md`). The input 1 dB compression point, from `make compression` (`doc/compression.md`), is -15.9 dBm at typ and -15.2 dBm at slow_hot, run on the IP extracted whole before ptat_bias's array was doubled, which moved Q1's current by 0.1 %. The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figures and the main curves. `signoff/lna_core.toml`, `signoff/ptat_bias.toml` and `signoff/ef_buffer.toml` hold each block's DRC and LVS and a row with that block extracted, and `signoff/bolsplit_drawn.toml` the top cell's DRC, LVS and LEF and its noise figure; each ended in SIGNOFF PASS in the `.ci/run` named under Use, where `signoff/bolsplit.toml` ended in SIGNOFF OPEN with ramp_vce_fast its one open row.
+The model is the small-signal limit, and it lies within 0.4 dB of the -36 dBm runs except at slow_hot, where it reads 0.6 dB high (`doc/notes/model-against-two-tone.md`). The input 1 dB compression point, from `make compression` (`doc/compression.md`), is -15.9 dBm at typ and -15.2 dBm at slow_hot, run on the IP extracted whole before ptat_bias's array was doubled, which moved Q1's current by 0.1 %. The datasheet, `doc/datasheet.md`, holds every row with its typical and worst figures and the main curves. `signoff/lna_core.toml`, `signoff/ptat_bias.toml` and `signoff/ef_buffer.toml` hold each block's DRC and LVS and a row with that block extracted, and `signoff/bolsplit_drawn.toml` the top cell's DRC, LVS and LEF and its noise figure; each ended in SIGNOFF PASS in that `.ci/run`, where `signoff/bolsplit.toml` ended in SIGNOFF OPEN with ramp_vce_fast its one open row.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim CORNER=slow TEMP=85 JOBS=2` | runs every bench at one corner (CORNER defaults to typ, TEMP to the corner's own), JOBS benches at a time on one core each (default 2), each into `build/sim/CORNER/BENCH` (`CORNER_TEMP` with TEMP). Each bench's figures are printed as it ends, then a summary table, and a bench that fails or prints no figure fails the command. One run of `make sim CORNER=typ JOBS=2` with the model bench took 3 min 52 s, the longest bench (tran) 82 s |
-| `make test` | draws the IP, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (18 min 41 s on 8 cores, in one run of `.ci/run` on a fresh clone) |
+| `make test` | draws the IP, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (22 min 44 s on 8 cores, in one run of `.ci/run` on a fresh clone) |
 | `make layout` | draws lna_core, ptat_bias, ef_buffer and the top cell bolsplit into `build/layout/*.gds`, writes `build/layout/bolsplit.lef` and the pictures `doc/*_layout.png` |
 | `make model CORNER=typ` | runs the model bench at one corner into `build/model/CORNER` and prints the model's parameters, its figures and the terms of its IIP3 (Q1, the conversion, the buffer), about 1 CPU-minute |
 | `make twotone CORNER=typ JOBS=2` | runs the transistor two-tone at -30 and -36 dBm a tone and records it in `doc/twotone.csv` and `doc/twotone.md`, failures too, about 4 minutes on 2 cores |

@@ -36,3 +36,5 @@ with CORNERS the ten names above, separated by commas. The figures below are fro
 Every row holds at every crossing. The smallest margin is the start-up overshoot at tt_cold_low, 1.198 against the project's limit of 1.2. There the cell comes up only in the last microsecond of the 10 us ramp, and the comparator is still slewing when the current passes its final value. The wiring of ptat_bias adds about 0.03 to it, since the schematics read 1.167 there (see the note on the layout of ptat_bias), and that margin stays open. The next smallest are the bias loop at ff_hot_low (54.5 deg against 45), the highest VCE at hbt_bcs_cold (1.437 V against 1.5) and S11 at ff_hot_low (-12.5 dB against -8). The supply power exceeds 30 mW at ff_hot_low (31.5 mW) and tt_hot_high (36.3 mW), but the specification sets that limit at typical and 2.5 V alone.
 
 VCE is highest at hbt_bcs_cold (hbt at bcs against res and cap at wcs, 2.75 V, -40 C), where the buffer tails set it. Its 30 mismatch samples read at most 1.451 V (sample 6), with the Q1 current at 2.3 % sigma over mean (the second command).
+
+The ramp bench was run at the same ten crossings on the design with the n1 clamp of ptat_bias (`signoff sim tools/crossings.toml ramp startup --corner CORNERS --samples 0 -j 3`, about 8 minutes), each at 2.75 V as its rows set. The 10 us and 1 ms ramps read at most 1.449 V, at hbt_bcs_cold on the 10 us ramp, where the buffer tails set it, and the 100 ns ramp reads 2.738 to 2.741 V at every crossing, as row ramp_vce_fast does at the corners. The start-up overshoot at tt_cold_low read 1.195 on the 10 us ramp in the same run.
