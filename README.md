@@ -120,7 +120,7 @@ Every target makes `build/venv` and installs the Python packages of `requirement
 |---|---|---|
 | rfin | RF input | input pad, reached from the 50-ohm source through L0 |
 | emitter | RF ground | emitter pad of Q1, down-bonded to the package ground through L1 |
-| outp, outn | RF output | balanced output into the mixer input (150 fF and 1 kohm a side). At idle the common mode is 1.19 V at typ (0.86 to 1.50 V over the corners and supplies) and the offset between the two is under 1 mV (dc bench, cm_v and offset_mv) |
+| outp, outn | RF output | balanced output into the mixer input (150 fF and 1 kohm a side). At idle the common mode is 1.19 V at typ (0.86 to 1.50 V over the corners and supplies) and the offset between the two is under 1 mV without mismatch (dc bench, cm_v and offset_mv). Over 30 mismatch samples at typ it has a sigma of 8.02 mV (-15.8 to 18.7 mV), from the dc bench's samples of the row bias_mismatch in the `.ci/run` named under Results |
 | vcc | supply | 2.25 to 2.75 V, through one supply bondwire |
 | gnd | ground | chip ground, two ground down-bonds |
 
