@@ -3,6 +3,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 from bolsplit.raw import read_raw
 
 # one line of the expanded netlist per bipolar device, terminals first
@@ -25,13 +27,17 @@ def transistors(listing):
     return found
 
 
-def node_voltage(plot, node):
+def node_trace(plot, node):
     if node == "0":
-        return 0.0
+        return np.zeros(len(next(iter(plot.values()))))
     name = f"v({node})"
     if name not in plot:
         raise ValueError(f"node {node} is not in the raw file")
-    return plot[name][-1]
+    return plot[name]
+
+
+def node_voltage(plot, node):
+    return node_trace(plot, node)[-1]
 
 
 def collector_emitter(transistors, plot):

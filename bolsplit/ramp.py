@@ -4,20 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from bolsplit.dcop import transistors
+from bolsplit.dcop import node_trace, transistors
 from bolsplit.raw import read_raw
 from bolsplit.startup import FINAL_DELAY, ramp_time
 
 SHOWN = 5
-
-
-def trace(plot, node):
-    if node == "0":
-        return np.zeros_like(plot["time"])
-    name = f"v({node})"
-    if name not in plot:
-        raise ValueError(f"node {node} is not in the raw file")
-    return plot[name]
 
 
 def peak_collector_emitter(found, plot, tramp):
@@ -33,7 +24,7 @@ def peak_collector_emitter(found, plot, tramp):
     window = time <= stop * (1 + 1e-9)
     peaks = {}
     for name, (collector, _, emitter) in found.items():
-        voltage = (trace(plot, collector) - trace(plot, emitter))[window]
+        voltage = (node_trace(plot, collector) - node_trace(plot, emitter))[window]
         index = int(np.argmax(voltage))
         peaks[name] = (voltage[index], time[window][index])
     return peaks

@@ -369,8 +369,8 @@ xret1 et1 gnd gnd rppd w=1u l=2.815u b=9
 
 * n1 clamp
 * n1 feeds nothing. while the loop slews up on a supply ramp, xq4 and xqg1 are cut off and
-* n1 rose to vcc, 1.52 v over e1 at skew_hot. the diode holds n1 within a vbe of ca, and at
-* balance it sits at zero volts.
+* n1 rose to vcc, 1.52 v over e1 at skew_hot. the diode holds n1 within a vbe of ca. at
+* balance n1 sits within 50 mv of ca, so the diode carries no current.
 xqcl n1 n1 ca gnd npn13G2 Nx=1
 
 * headroom guard
