@@ -44,8 +44,8 @@ def text_at(cell, name):
 
 def topvia2(cell, x1, y1, x2, y2):
     # topvia2 cuts of 0.9 um at a 1.96 um pitch, tm1 and tm2 enclosing by 0.5 um
-    for i in range(int((x2 - x1 - 1.0) // 1.96) + 1):
-        for j in range(int((y2 - y1 - 1.0) // 1.96) + 1):
+    for i in range(int((x2 - x1 - 1.9) // 1.96) + 1):
+        for j in range(int((y2 - y1 - 1.9) // 1.96) + 1):
             x, y = x1 + 0.5 + 1.96 * i, y1 + 0.5 + 1.96 * j
             cell.cell.shapes(cell.layout.layer(133, 0)).insert(db.DBox(x, y, x + 0.9, y + 0.9))
 

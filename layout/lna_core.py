@@ -228,8 +228,8 @@ def draw_cascode(cell):
         else:
             cell.rect("m1", 0, YB - 1.26, h(22.775), YB - 1.02)
 
-        # collector strap to the load
-        cell.rect("m2", h(1.8), YB + 1.0, h(1.8 + ROUTES["collector"].width), YB + 5.9)
+        # collector strap to the load, 0.28 um above the npn's metal2
+        cell.rect("m2", h(1.8), YB + 1.05, h(1.8 + ROUTES["collector"].width), YB + 5.9)
         if m > 0:
             # colp trim: the coln dummies' emitter strips sit on coln, where the colp dummies' sit on
             # node b, so colp gets the same wiring load to gnd here
