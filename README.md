@@ -51,7 +51,7 @@ The top cell's script also writes the LEF abstract `build/layout/bolsplit.lef`, 
 
 ## Results
 
-Every figure comes from one run of `signoff run signoff/bolsplit.toml -j 8` on the commit that added the n1 clamp of ptat_bias (19 min on 8 cores), and the `.ci/run` on a fresh clone of the commit after it read the same values. They are on the IP extracted whole from its layout, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
+Every figure comes from the `signoff run signoff/bolsplit.toml` of one `.ci/run` on a fresh clone of the commit that cleared the core's Metal2 collector strap and the TopVia2 rows of the top cell (18 min 6 s on 8 cores for the whole `.ci/run`). They are on the IP extracted whole from its layout, in the package and into the mixer load described under Ports. Band figures are the worst of 2.40, 2.44 and 2.48 GHz. The worst corner is over typ, slow (-40 C, 2.25 V), slow_hot (85 C, 2.25 V), fast (85 C, 2.75 V), fast_cold (-40 C, 2.75 V) and skew_hot (hbt at wcs against res and cap at bcs, 85 C, 2.25 V). The runs at the other crossings of the specification's ranges are recorded in `doc/notes/crossings.md`.
 
 | Figure | Typical | Worst corner | Limit | Bench | Source |
 |---|---|---|---|---|---|
@@ -60,15 +60,15 @@ Every figure comes from one run of `signoff run signoff/bolsplit.toml -j 8` on t
 | S11 (dB) | -14.2 | -12.2 (fast_cold) | at most -8 | ac | extracted IP |
 | Amplitude imbalance (dB) | 0.04 | 0.09 (slow_hot) | at most 1.0 | ac | extracted IP |
 | Amplitude imbalance, 30 mismatch samples (dB) | 0.33 worst | 0.44 worst (skew_hot) | at most 1.0 | ac | extracted IP |
-| Phase difference (deg) | 178.7 | 177.3 (fast_cold) | 180 plus or minus 10 | ac | extracted IP |
-| Phase difference, 30 mismatch samples (deg) | 178.1 worst | 177.4 worst (skew_hot) | 180 plus or minus 10 | ac | extracted IP |
+| Phase difference (deg) | 178.7 | 177.2 (fast_cold) | 180 plus or minus 10 | ac | extracted IP |
+| Phase difference, 30 mismatch samples (deg) | 178.0 worst | 177.4 worst (skew_hot) | 180 plus or minus 10 | ac | extracted IP |
 | Supply power at 2.5 V (mW) | 27.2 | | at most 30 | dc | extracted IP |
 | Highest VCE of any npn13G2 at 2.75 V (V) | 1.33 | 1.42 (fast_cold) | at most 1.5 | dc | extracted IP |
 | Highest VCE at 2.75 V, 30 mismatch samples (V) | 1.35 worst | | at most 1.5 (project row) | dc | extracted IP |
 | Q1, Q3 and buffer tail currents (mA) | 3.85, 3.85, 1.00 | | | dc | extracted IP |
 | Q1 current spread over 30 mismatch samples, sigma over mean | 2.47 % | | at most 3 % (project row) | dc | extracted IP |
 | Output DC offset, outp less outn (mV) | 0.02 | 0.50 (fast) | within 5 (project row) | dc | extracted IP |
-| Lowest Rollett K, 0.1 to 20 GHz | 252 | 144 (fast) | at least 1 | sparam | extracted IP |
+| Lowest Rollett K, 0.1 to 20 GHz | 253 | 145 (fast) | at least 1 | sparam | extracted IP |
 | Gain of a -40 dBm tone in a transient (dB) | 22.1 | 21.3 (skew_hot) | at least 14 | tran | extracted IP |
 | Bias loop phase margin (deg) | 80 | 69 (skew_hot) | at least 45 | loop | extracted IP |
 | Cascode mirror loop phase margin (deg) | 97 | 91 (fast_cold) | at least 45 (project row) | mirror_loop | extracted IP |
@@ -100,7 +100,7 @@ The model is the small-signal limit, and it lies within 0.4 dB of the -36 dBm ru
 | Command | What it does |
 |---|---|
 | `make sim CORNER=slow TEMP=85 JOBS=2` | runs every bench at one corner (CORNER defaults to typ, TEMP to the corner's own), JOBS benches at a time on one core each (default 2), each into `build/sim/CORNER/BENCH` (`CORNER_TEMP` with TEMP). Each bench's figures are printed as it ends, then a summary table, and a bench that fails or prints no figure fails the command. One run of `make sim CORNER=typ JOBS=2` with the model bench took 3 min 52 s, the longest bench (tran) 82 s |
-| `make test` | draws the IP, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (22 min 44 s on 8 cores, in one run of `.ci/run` on a fresh clone) |
+| `make test` | draws the IP, runs the pytest cases, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (18 min 6 s on 8 cores for the whole of one `.ci/run` on a fresh clone) |
 | `make layout` | draws lna_core, ptat_bias, ef_buffer and the top cell bolsplit into `build/layout/*.gds`, writes `build/layout/bolsplit.lef` and the pictures `doc/*_layout.png` |
 | `make model CORNER=typ` | runs the model bench at one corner into `build/model/CORNER` and prints the model's parameters, its figures and the terms of its IIP3 (Q1, the conversion, the buffer), about 1 CPU-minute |
 | `make twotone CORNER=typ JOBS=2` | runs the transistor two-tone at -30 and -36 dBm a tone and records it in `doc/twotone.csv` and `doc/twotone.md`, failures too, about 4 minutes on 2 cores |
